@@ -1,0 +1,1 @@
+# leanpad-lna measurements

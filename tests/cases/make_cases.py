@@ -1,0 +1,133 @@
+# Generator of the measurement test cases
+#
+# Running this script generates the synthetic wrdata files in this folder (p1db_cubic.txt,
+# sparam_rising.txt, sparam_falling.txt). The tests import the same functions to write variants.
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+F0 = 2.44e9
+CYCLES = 20
+STEPS = 7
+STEP_DB = 2.0
+START = 1e-9
+RS = 50.0
+
+
+def write_wrdata(path, columns, digits=10):
+    """Write (name, values) pairs as wrdata does with wr_singlescale and wr_vecnames."""
+    width = digits + 8
+    names = []
+    table = []
+    for name, values in columns:
+        values = np.asarray(values)
+        if np.iscomplexobj(values):
+            names += [name, name]
+            table += [values.real, values.imag]
+        else:
+            names.append(name)
+            table.append(values)
+    lines = [" " + "".join(name.ljust(width) for name in names)]
+    for row in np.column_stack(table):
+        lines.append("".join(f"{value: .{digits}e} " for value in row))
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def cubic_a3(a1, p1db_dbm, rs=RS):
+    """Cubic term that puts the exact 1 dB compression of y = a1 x - a3 x^3 at p1db_dbm."""
+    amplitude_squared = 2 * rs * 10 ** (p1db_dbm / 10) * 1e-3
+    return a1 * (1 - 10 ** (-1 / 20)) / (0.75 * amplitude_squared)
+
+
+def cubic_gain_db(a1, a3, pin_dbm, rs=RS):
+    amplitude_squared = 2 * rs * 10 ** (pin_dbm / 10) * 1e-3
+    return 20 * math.log10(abs(a1 - 0.75 * a3 * amplitude_squared))
+
+
+def step_amplitudes(pin_first_dbm, steps=STEPS, step_db=STEP_DB, rs=RS):
+    """Open-circuit peak voltages of the source for each power step."""
+    pins = pin_first_dbm + step_db * np.arange(steps)
+    return np.sqrt(8 * rs * 10 ** (pins / 10) * 1e-3)
+
+
+def time_grid(stop, points_per_cycle=24, seed=1):
+    # Jitter the step by 30 % and keep the step edges, as ngspice keeps its breakpoints.
+    rng = np.random.default_rng(seed)
+    period = 1 / F0
+    step = period / points_per_cycle
+    count = int(stop / step * 1.2) + 10
+    times = np.concatenate(([0.0], START + np.cumsum(step * rng.uniform(0.7, 1.3, count))))
+    edges = START + np.arange(STEPS + 1) * CYCLES * period
+    times = np.union1d(times[times < stop], np.concatenate(([0.0, START], edges[edges <= stop], [stop])))
+    return times[times <= stop]
+
+
+def cubic_transient(path, a1, a3, pin_first_dbm, step_db=STEP_DB, steps=STEPS, offset=0.9, digits=6, seed=1):
+    """Stepped carrier into a matched cubic stage; vout = offset + a1 x - a3 x^3 with x = vsrc / 2."""
+    period = 1 / F0
+    stop = START + steps * CYCLES * period
+    time = time_grid(stop, seed=seed)
+    index = np.clip(np.floor((time - START) / (CYCLES * period)).astype(int), 0, steps - 1)
+    amplitude = step_amplitudes(pin_first_dbm, steps, step_db)[index] * (time >= START)
+    source = amplitude * np.sin(2 * math.pi * F0 * (time - START) + 0.3)
+    x = source / 2
+    output = offset + a1 * x - a3 * x**3
+    write_wrdata(path, [("time", time), ("vsrc", source), ("vout", output)], digits=digits)
+    return time, source, output
+
+
+def frequency_grid():
+    coarse = np.arange(1, 201) * 0.1
+    fine = np.arange(236, 253) * 0.01
+    return np.unique(np.round(np.concatenate((coarse, fine)), 6)) * 1e9
+
+
+def reflection(frequency, low, high):
+    """Real reflection that moves linearly from low at 0.1 GHz to high at 20 GHz."""
+    return low + (high - low) * (frequency - 0.1e9) / (19.9e9)
+
+
+def amplifier(frequency, s11_low, s11_high, s12_low, s12_high, gain=10.0):
+    """Amplifier with S22 = 0, S21 = gain and real S11, S12 that move with frequency."""
+    s11 = reflection(frequency, s11_low, s11_high) * np.exp(0.4j)
+    s12 = reflection(frequency, s12_low, s12_high) * np.exp(-0.2j)
+    s21 = np.full_like(frequency, gain, dtype=complex)
+    s22 = np.zeros_like(frequency, dtype=complex)
+    return s11, s21, s12, s22
+
+
+def amplifier_k(s11, s21, s12):
+    """Rollett K of amplifier() in closed form, where S22 = 0 makes Delta = -S12 S21."""
+    magnitude = abs(s12 * s21)
+    return (1 - abs(s11) ** 2 + magnitude**2) / (2 * magnitude)
+
+
+def sparam_file(path, frequency, s11, s21, s12, s22):
+    write_wrdata(path, [("frequency", frequency), ("s_1_1", s11), ("s_2_1", s21),
+                        ("s_1_2", s12), ("s_2_2", s22)])
+
+
+SPARAM_CASES = {
+    # worst S11 at the top of the band, least K at the top of the span
+    "sparam_rising.txt": (0.1, 0.5, 0.01, 0.04),
+    # worst S11 at the bottom of the band, least K at the bottom of the span
+    "sparam_falling.txt": (0.45, 0.1, 0.035, 0.01),
+}
+
+
+def main():
+    print("generating p1db_cubic.txt")
+    cubic_transient(HERE / "p1db_cubic.txt", 10.0, cubic_a3(10.0, -16.0), -26.0)
+    for name, profile in SPARAM_CASES.items():
+        print(f"generating {name}")
+        frequency = frequency_grid()
+        sparam_file(HERE / name, frequency, *amplifier(frequency, *profile))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
