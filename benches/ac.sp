@@ -7,30 +7,46 @@ lna voltage gain at 2.44 GHz
 vdd vdd 0 {vdd}
 vmix vddm 0 {vdd}
 viref vsupi 0 {vdd}
+ven en 0 {vdd}
 
 * source and load
 vs vsrc 0 dc 0 ac 1
 rs vsrc rfin 50
-xdut rfin rfout vdd 0 en iref lna_top
+xdut rfin rfout vdd 0 en iref nw lna_top
 xmix rfout vddm mixer_load
-xiref iref vsupi iref_source
-ven en 0 {vdd}
+xiref irefsrc vsupi iref_source
+vsense irefsrc iref 0
 
 .control
+* operating point
 op
-let viref_op = v(iref)
-let vg_op = v(xdut.g)
-let vcas_op = v(xdut.vcas)
-let vx_op = v(xdut.xcore.x)
-let idd_op = -i(vdd)*1000
-echo "iref_v = $&viref_op"
-echo "vcas_v = $&vcas_op"
-echo "vgate_v = $&vg_op"
-echo "vds_m1_v = $&vx_op"
-echo "idd_ma = $&idd_op"
+let iref_v = v(iref)
+let iref_ua = i(vsense)*1e6
+let vcas_v = v(xdut.xdie.vcas)
+let vds_m1_v = v(xdut.xdie.xcore.x)
+let idd_ma = -i(vdd)*1e3
+let vdd_v = v(vdd)
+
+* fail on a reference pin outside the rails
+if iref_v le 0 | iref_v ge vdd_v
+  echo "ERROR: iref at $&iref_v V is outside the rails"
+  quit 1
+end
+echo "iref_v = $&iref_v"
+echo "iref_ua = $&iref_ua"
+echo "vcas_v = $&vcas_v"
+echo "vds_m1_v = $&vds_m1_v"
+echo "idd_ma = $&idd_ma"
+
+* gain from the available source voltage
 ac lin 81 2.0e9 2.9e9
 let gain = vdb(xmix.gp) - vdb(vsrc) + 6.0206
+let gain_at_f0 = -1000
 meas ac gain_at_f0 find gain at=2.44e9
+if gain_at_f0 le -999
+  echo "ERROR: gain measure did not complete"
+  quit 1
+end
 echo "gain_db = $&gain_at_f0"
 .endc
 .end

@@ -22,7 +22,7 @@ ARGS = ["--f0", "2.44e9", "--cycles", "20", "--steps", "7", "--step-db", "2"]
 
 
 def run(path, *extra, start=make_cases.START):
-    return p1db.main([str(path), *ARGS, "--start", repr(start), *extra])
+    return p1db.main([str(path), *ARGS, f"--start={start!r}", *extra])
 
 
 def figures(text):
@@ -140,7 +140,7 @@ def test_wrong_step_size(tmp_path, capsys):
     path = tmp_path / "three_db.txt"
     make_cases.cubic_transient(path, 10.0, make_cases.cubic_a3(10.0, -16.0), -26.0, step_db=3.0)
     assert run(path) == 1
-    assert "steps 1 and 2 are 3.0" in capsys.readouterr().err
+    assert re.search(r"steps 1 and 2 are 2\.9\d\d dB apart, expected 2 dB", capsys.readouterr().err)
 
 
 def test_start_one_step_late(capsys):
@@ -149,9 +149,11 @@ def test_start_one_step_late(capsys):
     assert "transient covers" in capsys.readouterr().err
 
 
-def test_start_one_step_early(capsys):
-    early = make_cases.START - 20 / make_cases.F0
-    assert run(CASES / "p1db_cubic.txt", start=early) == 1
+def test_start_one_step_early(tmp_path, capsys):
+    late = make_cases.START + 20 / make_cases.F0
+    path = tmp_path / "late.txt"
+    make_cases.cubic_transient(path, 10.0, make_cases.cubic_a3(10.0, -16.0), -26.0, start=late)
+    assert run(path, start=make_cases.START) == 1
     assert "step 1: no signal" in capsys.readouterr().err
 
 

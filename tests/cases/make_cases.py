@@ -54,28 +54,33 @@ def step_amplitudes(pin_first_dbm, steps=STEPS, step_db=STEP_DB, rs=RS):
     return np.sqrt(8 * rs * 10 ** (pins / 10) * 1e-3)
 
 
-def time_grid(stop, points_per_cycle=24, seed=1):
+def time_grid(stop, start=START, points_per_cycle=24, seed=1):
     # Jitter the step by 30 % and keep the step edges, as ngspice keeps its breakpoints.
     rng = np.random.default_rng(seed)
     period = 1 / F0
     step = period / points_per_cycle
-    count = int(stop / step * 1.2) + 10
-    times = np.concatenate(([0.0], START + np.cumsum(step * rng.uniform(0.7, 1.3, count))))
-    edges = START + np.arange(STEPS + 1) * CYCLES * period
-    times = np.union1d(times[times < stop], np.concatenate(([0.0, START], edges[edges <= stop], [stop])))
+    count = int(stop / step * 1.5) + 10
+    times = np.concatenate(([0.0], np.cumsum(step * rng.uniform(0.7, 1.3, count))))
+    edges = start + np.arange(STEPS + 1) * CYCLES * period
+    times = np.union1d(times[times < stop], np.concatenate(([0.0, start], edges[edges <= stop], [stop])))
     return times[times <= stop]
 
 
-def cubic_transient(path, a1, a3, pin_first_dbm, step_db=STEP_DB, steps=STEPS, offset=0.9, digits=6, seed=1):
-    """Stepped carrier into a matched cubic stage; vout = offset + a1 x - a3 x^3 with x = vsrc / 2."""
+def cubic_transient(path, a1, a3, pin_first_dbm, step_db=STEP_DB, steps=STEPS, start=START, offset=0.9, digits=6,
+                    seed=1):
+    """Stepped carrier into a matched cubic stage, vout = offset + a1 x - a3 x^3 with x = vsrc / 2 once settled."""
     period = 1 / F0
-    stop = START + steps * CYCLES * period
-    time = time_grid(stop, seed=seed)
-    index = np.clip(np.floor((time - START) / (CYCLES * period)).astype(int), 0, steps - 1)
-    amplitude = step_amplitudes(pin_first_dbm, steps, step_db)[index] * (time >= START)
-    source = amplitude * np.sin(2 * math.pi * F0 * (time - START) + 0.3)
+    stop = start + steps * CYCLES * period
+    time = time_grid(stop, start, seed=seed)
+    index = np.clip(np.floor((time - start) / (CYCLES * period)).astype(int), 0, steps - 1)
+    amplitude = step_amplitudes(pin_first_dbm, steps, step_db)[index] * (time >= start)
+    source = amplitude * np.sin(2 * math.pi * F0 * (time - start) + 0.3)
     x = source / 2
-    output = offset + a1 * x - a3 * x**3
+
+    # Let the output settle after each step, with a time constant of 1.5 cycles
+    since_step = time - start - index * CYCLES * period
+    settling = 1 - 0.3 * np.exp(-np.maximum(since_step, 0) / (1.5 * period))
+    output = offset + (a1 * x - a3 * x**3) * settling
     write_wrdata(path, [("time", time), ("vsrc", source), ("vout", output)], digits=digits)
     return time, source, output
 

@@ -1,0 +1,25 @@
+* diode-triggered SCR
+.subckt esd_scr pad nw vss
+
+* anode and cathode
+* Four P+ fingers of 42 um by 3.2 um give 538 um2 and 362 um of edge, 0.434 pF at 0 V (0.741 fF/um2, 0.0988 fF/um),
+* so C_scr is 0.40 pF behind the well capacitor. The 168 um of SCR width is 2.8 times the 60 um device that held
+* 4.2 A in TLP, and the kit's 600 ohm um2 gives 1.1 ohm at 1.33 A.
+xanode pad nw sky130_fd_pr__diode_pd2nw_05v5 area=537.6 perim=361.6
+* N+ strip of 168 um by 0.4 um on the well edge, the P-well to N-well junction of the SCR
+xcathode vss nw sky130_fd_pr__diode_pw2nd_05v5 area=67.2 perim=336.8
+
+* trigger string
+* Three junctions keep the trigger near 4 forward drops, above a 1.8 V swing. Each is 30 um by 4 um in its own
+* well, half the SCR width as in the reference devices, to carry the base current until the SCR latches.
+xtrig1 nw t1 sky130_fd_pr__diode_pd2nw_05v5 area=120 perim=68
+xtrig2 t1 t2 sky130_fd_pr__diode_pd2nw_05v5 area=120 perim=68
+xtrig3 t2 vss sky130_fd_pr__diode_pd2nw_05v5 area=120 perim=68
+
+* well capacitor
+* Three 30 um squares give 5.45 pF, 12.5 times the anode junction, so the well is an AC ground at 2.44 GHz
+xwell1 nw vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xwell2 nw vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xwell3 nw vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+.ends esd_scr

@@ -1,0 +1,43 @@
+* RC-triggered rail clamp
+.subckt rail_clamp vdd vss
+
+* trigger RC
+* Three 0.35 um by 50 um segments give 142 kohm and two 25 um MIM squares 2.55 pF, 0.36 us at typical.
+* It is held this short because the slow_hot corner stretches it by a third, and a 0.8 us supply ramp must leave the clamp off there
+xrc1 vdd r1 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrc2 r1 r2 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrc3 r2 sense vss sky130_fd_pr__res_high_po w=0.35 l=50
+xcrc1 sense vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcrc2 sense vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+
+* first inverter
+* A weak pfet against a strong nfet sets the switch point near 0.45 V, so the RC node trips it late on a slow ramp
+xmp1 inv1 sense vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn1 inv1 sense vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* second inverter
+xmp2 inv2 inv1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn2 inv2 inv1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* gate driver
+* Sized to slew the 4 pF clamp gate in about 2 ns
+xmp3_1 gate inv2 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.35 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmp3_2 gate inv2 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.35 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmp3_3 gate inv2 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.35 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmp3_4 gate inv2 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.35 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmn3_1 gate inv2 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmn3_2 gate inv2 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* clamp
+* Eight 300 um devices at L = 0.18 um carry 1.33 A at a few volts, and the longer channel keeps their
+* leakage far below the standby budget at 125 C
+xmclamp1 vdd gate vss vss sky130_fd_pr__nfet_01v8 w=300 l=0.18 nf=1 ad=87.0 as=87.0 pd=600.58 ps=600.58
+xmclamp2 vdd gate vss vss sky130_fd_pr__nfet_01v8 w=300 l=0.18 nf=1 ad=87.0 as=87.0 pd=600.58 ps=600.58
+xmclamp3 vdd gate vss vss sky130_fd_pr__nfet_01v8 w=300 l=0.18 nf=1 ad=87.0 as=87.0 pd=600.58 ps=600.58
+xmclamp4 vdd gate vss vss sky130_fd_pr__nfet_01v8 w=300 l=0.18 nf=1 ad=87.0 as=87.0 pd=600.58 ps=600.58
+xmclamp5 vdd gate vss vss sky130_fd_pr__nfet_01v8 w=300 l=0.18 nf=1 ad=87.0 as=87.0 pd=600.58 ps=600.58
+xmclamp6 vdd gate vss vss sky130_fd_pr__nfet_01v8 w=300 l=0.18 nf=1 ad=87.0 as=87.0 pd=600.58 ps=600.58
+xmclamp7 vdd gate vss vss sky130_fd_pr__nfet_01v8 w=300 l=0.18 nf=1 ad=87.0 as=87.0 pd=600.58 ps=600.58
+xmclamp8 vdd gate vss vss sky130_fd_pr__nfet_01v8 w=300 l=0.18 nf=1 ad=87.0 as=87.0 pd=600.58 ps=600.58
+
+.ends rail_clamp
