@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
+KIT_INIT = KIT.parent / "ngspice/spinit"
 MODELS = [
     "continuous/parameters_fet_tt.spice",
     "continuous/parameters_res_nom.spice",
@@ -60,7 +61,10 @@ def sweep(device, length, workdir):
     out = workdir / f"{device}_{length}.txt"
     path = workdir / f"{device}_{length}.sp"
     path.write_text(deck(device, length, out))
-    run = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True)
+
+    # Start ngspice in the run folder, so it reads the kit's start-up settings from .spiceinit
+    (workdir / ".spiceinit").write_text(KIT_INIT.read_text())
+    run = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=workdir)
     if run.returncode != 0 or not out.exists():
         sys.exit(f"ngspice failed on {path}:\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
     data = np.loadtxt(out, skiprows=1)

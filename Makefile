@@ -1,0 +1,51 @@
+# leanpad-lna
+
+PYTHON_SYSTEM ?= /usr/bin/python3
+VENV ?= .venv
+PYTHON := $(VENV)/bin/python
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCHES := ac noise esd_ac sparam p1db standby power function nf_penalty
+CORNER ?= tt
+
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+export MPLCONFIGDIR := $(abspath build/matplotlib)
+
+.PHONY: all venv tables pytest sim signoff test clean
+
+all: test
+
+# python environment
+venv: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	$(PYTHON_SYSTEM) -m venv $(VENV)
+	$(PYTHON) -m pip install --no-cache-dir --quiet --upgrade pip
+	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
+	touch $@
+
+# gm/ID and fT tables
+tables: venv
+	$(PYTHON) scripts/make_tables.py --out build/tables
+
+# measurement code tests
+pytest: venv
+	$(PYTHON) -m pytest -q tests
+
+# every bench at one corner, for a quick look while designing
+sim: venv
+	@for bench in $(BENCHES); do \
+		echo "== $$bench at $(CORNER)"; \
+		signoff sim signoff/lna.toml $$bench --corner $(CORNER) --samples 0 || exit 1; \
+	done
+
+# sign-off of every configuration
+signoff: venv
+	@for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+test: tables pytest signoff
+
+clean:
+	rm -rf build

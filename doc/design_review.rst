@@ -1,0 +1,134 @@
+Design review
+=============
+
+The plan of leanpad-lna was reviewed against the specification before any design work, by
+working concrete cases through it on paper and against the kit's model files. Each finding
+below is a case that failed, with its fix and the row or run that now covers it. A second
+round of findings came from reading the plan again and from simulating the first cut. No
+limit of the specification was eased by any fix.
+
+First round
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The reference current came from an ideal 100 uA source on ``vdd``. With ``en`` low at
+       1.98 V and 125 C it either kept flowing to ``vss`` (over 100 uA against a 30 uA limit)
+       or drove ``iref`` into junction breakdown, and the mixer tail on the same supply added
+       1 mA.
+     - serious
+     - ``iref`` is fed by a kit pfet_01v8 mirror on its own bench supply, the mixer pair has
+       its own supply, and supply current is the IP's ``vdd`` current plus the current
+       delivered into ``iref``. Benches fail when ``iref`` leaves the rails.
+     - ``standby_current`` and ``supply_power`` rows; ``standby`` prints ``iref_v``
+   * - 2
+     - With the SCR's anode junction in series with its small well node, C_scr was 5 to
+       31 fF, so Lsh reached 138 to 855 nH with 14 to 85 ohm of winding, which puts 18 to
+       114 V on the pad in a 2 kV NS discharge.
+     - serious
+     - A ``cap_mim_m3_1`` holds the SCR well at AC ground, so the pad sees the anode junction
+       alone (0.40 pF at tt) and Lsh is 10.5 nH with about 1 ohm of winding.
+     - ``esd_ac`` bench and its ``lsh_tuning`` row; ``hbm`` NS and ND figures
+   * - 3
+     - The sizing ranges admitted a 13.6 dB design, the Ls rule ignored the coils' loss, and
+       a bench referred to the open-circuit source voltage would read 6 dB low.
+     - serious
+     - Gain follows Av = 2 R_T omegaT' / (omega0 Z_loop) with Z_loop = 100 ohm, Ct at most
+       0.65 pF, R_T at least 110 ohm, and ``gain_db`` is referred to the available source
+       voltage.
+     - ``gain`` row at every corner, ``function`` rows
+   * - 4
+     - The MIM tank capacitor moves by -5.5 and +6.3 % at the capacitor corners, which costs
+       0.8 to 0.9 dB at a loaded Q of 4.
+     - minor
+     - Loaded Q of 3.1 or less, with Ld of 2.3 nH and R_T near 110 ohm.
+     - ``gain`` row at slow_hot and fast_cold
+   * - 5
+     - The noise budget undercounted the gate coil, the gate-bias resistor and the tank at
+       slow_hot, for 3.9 to 4.1 dB in total.
+     - minor
+     - Ct of at least 0.56 pF, a gate-bias resistor of at least 30 kohm, and M1 held to 0.75
+       of F - 1, for 3.8 dB in the budget.
+     - ``noise_figure`` row at slow_hot
+   * - 6
+     - The reference finger ran at Vds = Vgs while M1 ran near 1 V, so DIBL made M1 draw 1.32
+       times its share, and its current moved with the supply.
+     - minor
+     - The reference pair (one M1 finger under one M2 finger) sits in ``lna_core`` and shares
+       ``vcas``, so it sees M1's Vds.
+     - ``supply_power`` and ``supply_power_mismatch`` rows; ``ac`` prints M1's Vds
+   * - 7
+     - The standby budget did not add up (12 + 4 + 2 is 18 uA, and with its margin it came to
+       28).
+     - minor
+     - 18 uA of parts and 12 uA of margin, 30 uA in all.
+     - ``standby_current`` row
+   * - 8
+     - The HBM source was a step, so the coil voltage followed I sqrt(L/C) instead of the
+       standard's rise, and a failed measure in one mode kept the value of the mode before.
+     - minor
+     - A 2 ns and a 10 ns rise, each mode as its own run, and no figure for a mode whose run
+       failed.
+     - ``hbm`` bench
+
+Second round
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 9
+     - The four core blocks were drawn as separate GDS files, each losing its wire loads once
+       drawn, so the wires between them existed in no layout and carried no load. M1 and its
+       reference finger sat in different cells, which cannot share one matched row.
+     - serious
+     - The reference pair moved into ``lna_core``. One assembled cell, ``lna_die``, places
+       and wires ``lna_core``, ``lna_bias``, ``esd_scr`` and ``rail_clamp``, and carries the
+       estimated loads of its inner nets until its extraction replaces the schematic.
+     - ``cells/lna_die.spice`` now; its layout, DRC, LVS and extraction are pending
+   * - 10
+     - The reference passed through the enable switch and the cascode resistor, so ``iref``
+       sat at 1.30 to 1.36 V and the bench's pfet source on 1.62 V delivered about 87 uA at
+       slow_hot.
+     - serious
+     - ``iref`` enters at the replica stack's drain through a low-Vt pfet switch in its own
+       well, and ``vcas`` comes from a separate switched divider. The bench source is 80 um
+       wide.
+     - ``iref_voltage`` (at most 1.1 V) and ``iref_current`` (at least 95 uA) rows at every
+       corner
+   * - 11
+     - An HBM deck built like the others makes PD equal PS and ND equal NS, so the rail clamp
+       never conducts, and a 2 ns rise gives about 7 V of Lsh dI/dt in NS.
+     - serious
+     - The IP is unpowered with ``en``, ``iref`` and ``rfout`` through 1 Gohm, PS and NS zap
+       against ``vss`` with ``vdd`` floating, PD and ND against ``vdd`` with ``vss``
+       floating, and both rises run.
+     - ``hbm`` bench and its rows
+   * - 12
+     - A supply ramp only twice the clamp's RC leaves the RC node near the first inverter's
+       trip point, so the clamp conducts through the ramp unseen, and bench supplies fixed
+       from t = 0 put ``iref`` above the rails during the ramp.
+     - serious
+     - The ramp is at least six RCs, bench supplies and ``en`` ramp with ``vdd``, and the
+       clamp gate's peak during the ramp is printed.
+     - ``function`` bench
+   * - 13
+     - The ``esd_scr`` AC bench and the ``iref`` figures had no row, so sign-off never ran
+       them.
+     - minor
+     - Project rows in ``signoff/lna.toml``.
+     - ``lsh_tuning``, ``iref_voltage`` and ``iref_current`` rows
