@@ -10,8 +10,10 @@ cw_cas vcas vss 5f
 cw_bias vbias vss 5f
 
 * input network
-* Lsh and the SCR anode resonate at 2.44 GHz, so removing both leaves the match in place
-xlg rfin a coil l=7.8
+* Lg of 7.7 nH puts the S11 minimum at 2.52 GHz at tt, where lna_top's 7.8 nH puts its own,
+* so both netlists are tuned by one rule. lna_top sits above 2.44 GHz on purpose, because a
+* smaller Lg lowers the noise figure while S11 keeps a wide margin.
+xlg rfin a coil l=7.7
 xpass a g s vbias rfout vdd vss lna_passives
 xls s vss coil l=0.67
 
