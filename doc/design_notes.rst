@@ -45,3 +45,79 @@ as an option, so the tests now pass it as ``--start=VALUE``. The expected spacin
 the wrong-step-size case assumed exactly 3.0 dB, but the generated case settles after each
 step, which the measurement sees as 2.9 dB, so the expectation was corrected to the figure
 the generator produces.
+
+Compression point far above the plan
+------------------------------------
+
+The plan expected an input 1 dB compression point near -16 dBm at tt, so the first stepped
+transient started at -24 dBm and its gain fell only 0.41 dB by -12 dBm, which leaves the
+measurement undecided. The stage compresses at -8.5 dBm at tt (run: ``signoff sim
+signoff/lna.toml p1db --corner tt --samples 0``, schematic), because the tank's swing limit
+was estimated for a larger gain. The steps now start at -18 dBm, and the 1 dB point falls
+between the fifth and the sixth step.
+
+Noise-optimal gate coil
+-----------------------
+
+With Lg of 7.8 nH the S11 minimum of ``lna_top`` sits at 2.52 GHz, not 2.44 GHz. Centring it
+with 8.2 nH improves the worst in-band S11 from -19.0 to -23.2 dB at tt but raises the noise
+figure from 2.40 to 2.45 dB at tt and from 3.19 to 3.28 dB at slow_hot (runs: ``signoff sim
+signoff/lna.toml ac noise sparam --corner tt,slow_hot,fast_cold --samples 0``, schematic),
+because the noise match lies below the power match. Lg stays at 7.8 nH. The netlist without
+protection is tuned by the same rule, with its S11 minimum also at 2.52 GHz (Lg of 7.7 nH),
+so that the noise penalty compares like with like.
+
+Two noise analyses in one deck
+------------------------------
+
+After a one-point ``noise`` run ngspice keeps only the spectrum plot, so two runs leave
+``noise1`` and ``noise2``, and ``inoise_spectrum[0]`` fails with "indexing a scalar". The
+penalty bench reads the plot-qualified scalars (``noise1.inoise_spectrum``) instead.
+
+Time-step collapse in the long transients
+-----------------------------------------
+
+With trapezoidal integration, or with gear at steps of 1 ns, numerical noise grew from about
+1e-17 V at the SCR's trigger-string nodes and at ``rfin`` until the time step fell to
+femtoseconds, and a 1.2 us transient took over five minutes. A current kick injected at
+``rfout`` died out within 5 ns, so the amplifier itself is stable and the growth is
+numerical. ``rshunt`` and a larger ``gmin`` did not stop it. The ``function`` and ``power``
+benches use gear with steps of at most 0.2 ns, and ``function`` adds ``trtol=1``, which holds
+the carrier near 30 points a cycle where gear's own damping is small. That brought the tt
+run from 102 s to 47 s and its gain from 17.1 dB (gear's damping at 40 ps steps) to 19.3 dB.
+
+Whole circuit stalls at fast_cold
+---------------------------------
+
+At fast_cold the ``function`` transient stalls in the supply ramp, near 0.5 us, at 13 to 30
+Newton iterations a time point. It finishes in under 2.5 s to 1.2 us when either the SCR
+anode or the third trigger diode is removed, so the cause is the loop of pad, Lsh, anode
+junction and trigger string, whose junctions carry almost no current at -40 C. Bleed
+resistors on the string's nodes, a larger ``gmin``, ``rshunt``, ``chgtol``, ``abstol`` and a
+1 uV offset on the source did not cure it. Adding an estimated well-to-substrate capacitance
+on the two inner string nodes let one value (35 fF) run the whole transient in 40 s, but 37 fF
+stalled again, so that was not adopted as a fix. The ``function`` row stays open at
+fast_cold, and the bench is limited to three minutes a corner so that the stall cannot hold
+up CI.
+
+Bench sources below ground during the ramp
+------------------------------------------
+
+The first bench reference source sank an ideal 100 uA out of a diode-connected pfet. While
+its supply was below the pfet's threshold, the sink drove the mirror's gate to -0.9 V, and
+the 80 um output device coupled ``iref`` 0.16 V below ``vss``, so the rail check of the
+``function`` bench failed. The mixer's ideal tail did the same to its tail node. Both now
+take their set current through an nfet mirror fed from their own supply, so no node goes
+below ground. The nfet mirror's output sits lower than its diode, which cost up to 6 uA at
+slow_cold at first. Longer devices (nfet 40 um by 4 um, pfet 160 um by 2 um) hold the
+delivered current at 96.3 to 99.4 uA over the four corners (run: ``signoff sim
+signoff/lna.toml ac --corner tt,slow_hot,slow_cold,fast_cold --samples 0``, schematic).
+
+Standby leakage of the reference switch
+---------------------------------------
+
+With ``en`` low at 1.98 V and 125 C, the low-Vt pfet that opens ``iref`` still passes
+10.2 uA at ff, against the 2 uA that the standby budget gives ``lna_bias`` with ``iref``. The
+total of 10.5 uA meets the specification's 30 uA (run: ``signoff sim signoff/lna.toml standby
+--corner tt,slow_hot,slow_cold,fast_cold --samples 0``, schematic), so the switch is kept. A
+longer channel would cut the leakage if the margin is needed later.
