@@ -3,92 +3,150 @@ human-body-model discharge
 .include cells/lna_top.spice
 .include benches/hbm_scr_model.spice
 
-* discharge modes
-* A grounded rail has 1 mohm to ground and a floating one 1 Gohm, chosen per mode by alterparam
-.param polarity=1 rvss=1m rvdd=1g
+* discharge mode and rise
+* A grounded rail has 1 mohm to ground and a floating one 1 Gohm. lhbm sets the current's 10 to 90 % rise.
+.param polarity=1 rvss=1m rvdd=1g lhbm=8.904u
 
 * unpowered amplifier
-xdut rfin rfout vdd vss en iref lna_top
-renable en vss 100k
-riref iref vss 1g
-rload rfout vdd 10k
+xdut rfin rfout vdd vss en iref nw lna_top
+ren en 0 1g
+riref iref 0 1g
+rrfout rfout 0 1g
 rvss vss 0 {rvss}
 rvdd vdd 0 {rvdd}
 
-* SCR regenerative path on the well node
-xregen rfin xdut.nw vss scr_regen
+* SCR regenerative path
+xregen rfin nw vss scr_regen
 
 * HBM network
-* An uncharged 100 pF behind a 2 kV step is the charged capacitor, and the operating point stays that of the
-* unpowered chip. The 7.5 uH series coil sets the current rise.
-vcharge charge 0 pwl(0 0 0.1n {2000*polarity})
+* An uncharged 100 pF behind a 2 kV source is the charged capacitor, so the operating point stays that of the
+* unpowered chip. The source closes as a raised cosine over 1 ns. An ideal step starts dI/dt at its full value
+* at once, which rings the 2.44 GHz pad tank and nearly doubles the pad's peak, so the closing time stands for
+* the tester's own bandwidth. With it, 1.413 uH gives a 2.0 ns rise and 8.904 uH a 10.0 ns rise into a short.
+vcharge charge 0 pwl(0 0 0.125n {0.0381*2000*polarity} 0.25n {0.1464*2000*polarity} 0.375n {0.3087*2000*polarity}
++ 0.5n {0.5*2000*polarity} 0.625n {0.6913*2000*polarity} 0.75n {0.8536*2000*polarity}
++ 0.875n {0.9619*2000*polarity} 1n {2000*polarity})
 chbm charge c1 100p
-lhbm c1 c2 7.5u
+lhbm c1 c2 {lhbm}
 rhbm c2 rfin 1.5k
 
 .control
-let modes = 4
+set failed = 0
+set modes = ( ps ns pd nd )
+set signs = ( 1 -1 1 -1 )
+set rises = ( 2 10 )
+set coils = ( 1.413e-6 8.904e-6 )
 
-* run each mode alone
-foreach mode ps ns pd nd
-  if $mode eq ps
-    alterparam polarity = 1
+* kit diodes of esd_scr
+* ngspice scales the kit's series resistance of these junctions by 1e-12, which leaves a node of picohms
+* inside each one and stalls the solver. It also takes a sidewall's forward-bias charge from the bottom
+* junction's coefficient, a step in charge that the trigger string and the P-well junction cross.
+* Each run therefore restores the kit's own 600 and 981 ohm um2 and folds the sidewall capacitance into
+* the bottom junction's, which keeps C_scr at 0 V.
+set diodes = ( xanode:pdiode xcathode:ndiode xtrig1:pdiode xtrig2:pdiode xtrig3:pdiode )
+set areas = ( 537.6 67.2 120 120 120 )
+set perims = ( 361.6 336.8 68 68 68 )
+set series = ( 600 981 600 600 600 )
+
+foreach index 1 2 3 4
+  set mode = $modes[$index]
+  set sign = $signs[$index]
+
+  * set the polarity and the grounded rail
+  alterparam polarity = $sign
+  if $index le 2
     alterparam rvss = 1m
     alterparam rvdd = 1g
-  end
-  if $mode eq ns
-    alterparam polarity = -1
-    alterparam rvss = 1m
-    alterparam rvdd = 1g
-  end
-  if $mode eq pd
-    alterparam polarity = 1
+  else
     alterparam rvss = 1g
     alterparam rvdd = 1m
   end
-  if $mode eq nd
-    alterparam polarity = -1
-    alterparam rvss = 1g
-    alterparam rvdd = 1m
-  end
-  reset
-  destroy all
-  tran 0.1n 200n 0 0.2n
-  let tend = time[length(time)-1]
-  let pad_peak = -1e9
-  let gate_peak = -1e9
-  let ipeak = -1e9
-  let sign = 1
+  set pad_worst = 0
+  set gate_worst = 0
+  set mode_ok = 1
 
-  * measure against the mode's rail
-  if $mode eq ps | $mode eq ns
-    let padv = v(rfin) - v(vss)
-  else
-    let padv = v(rfin) - v(vdd)
-  end
-  let gatev = v(xdut.g) - v(vss)
-  if $mode eq ns | $mode eq nd
-    let sign = -1
-  end
-  let padv = padv*sign
-  let gatev = gatev*sign
-  let ihbm = i(lhbm)*sign
-  meas tran pad_peak max padv
-  meas tran gate_peak max gatev
-  meas tran ipeak max ihbm
-  meas tran trise10 when ihbm=0.1*ipeak rise=1
-  meas tran trise90 when ihbm=0.9*ipeak rise=1
+  foreach step 1 2
+    set rise = $rises[$step]
+    alterparam lhbm = $coils[$step]
+    reset
 
-  * report a mode only when its run completed and every measure is fresh
-  if tend ge 199.9e-9 & pad_peak gt -1e8 & gate_peak gt -1e8 & ipeak gt 0
-    let rise_ns = (trise90 - trise10)*1e9
-    echo "pad_peak_{$mode}_v = $&pad_peak"
-    echo "gate_peak_{$mode}_v = $&gate_peak"
-    echo "ipeak_{$mode}_a = $&ipeak"
-    echo "rise_{$mode}_ns = $&rise_ns"
-  else
-    echo "ERROR: hbm mode $mode failed"
+    * correct the kit diodes and check that each one took
+    foreach diode 1 2 3 4 5
+      set model = @xdut.xdie.xesd.$diodes[$diode]
+      let cj_old = -1
+      let rs_now = -1
+      let cjsw_now = -1
+      let cj_old = {$model}[cj]
+      let cj_new = cj_old + {$model}[cjsw]*$perims[$diode]/$areas[$diode]
+      altermod {$model}[cj] = $&cj_new
+      altermod {$model}[cjsw] = 0
+      altermod {$model}[rs] = $series[$diode]
+      let rs_now = {$model}[rs]
+      let cjsw_now = {$model}[cjsw]
+      if cj_old le 0 | rs_now ne $series[$diode] | cjsw_now ne 0
+        echo "ERROR: kit diode $diodes[$diode] of esd_scr was not found or not corrected"
+        set mode_ok = 0
+      end
+    end
+
+    destroy all
+    tran 0.05n 150n 0 0.05n
+
+    * take fresh values, so a failed run leaves none of the mode before
+    let tend = 0
+    let pad_peak = -1
+    let gate_peak = -1
+    let ipeak = -1
+    let t10 = -1
+    let t90 = -1
+    let tend = time[length(time)-1]
+
+    * peaks as magnitudes, against the zapped rail
+    if $index le 2
+      let pad_peak = vecmax(abs(v(rfin) - v(vss)))
+    else
+      let pad_peak = vecmax(abs(v(rfin) - v(vdd)))
+    end
+    let gate_peak = vecmax(abs(v(xdut.g) - v(vss)))
+
+    * discharge current and its rise
+    let ihbm = i(lhbm)*$sign
+    let ipeak = vecmax(ihbm)
+    let ishare = ihbm/ipeak
+    meas tran t10 when ishare=0.1 rise=1
+    meas tran t90 when ishare=0.9 rise=1
+    let rise_ns = (t90 - t10)*1e9
+
+    * fail a run that stopped early, measured nothing, or missed the standard's waveform
+    if tend lt 149.9e-9 | pad_peak lt 0 | gate_peak lt 0 | t10 lt 0 | t90 le t10
+      echo "ERROR: hbm mode $mode at a $rise ns rise did not complete"
+      set mode_ok = 0
+    else
+      if ipeak lt 1.1 | ipeak gt 1.5 | abs(rise_ns - $rise) gt 0.1*$rise
+        echo "ERROR: hbm mode $mode at a $rise ns rise gave $&ipeak A rising in $&rise_ns ns"
+        set mode_ok = 0
+      end
+      echo "hbm $mode, $rise ns rise: pad $&pad_peak V, gate $&gate_peak V, peak $&ipeak A, rise $&rise_ns ns"
+      if pad_peak gt $pad_worst
+        set pad_worst = "$&pad_peak"
+      end
+      if gate_peak gt $gate_worst
+        set gate_worst = "$&gate_peak"
+      end
+    end
   end
+
+  * report the worse rise of a mode whose runs both completed
+  if $mode_ok eq 1
+    echo "pad_peak_{$mode}_v = $pad_worst"
+    echo "gate_peak_{$mode}_v = $gate_worst"
+  else
+    set failed = 1
+  end
+end
+
+if $failed eq 1
+  quit 1
 end
 .endc
 .end
