@@ -89,16 +89,18 @@ run from 102 s to 47 s and its gain from 17.1 dB (gear's damping at 40 ps steps)
 Whole circuit stalls at fast_cold
 ---------------------------------
 
-At fast_cold the ``function`` transient stalls in the supply ramp, near 0.5 us, at 13 to 30
-Newton iterations a time point. It finishes in under 2.5 s to 1.2 us when either the SCR
-anode or the third trigger diode is removed, so the cause is the loop of pad, Lsh, anode
+At fast_cold the ``function`` transient stalled in the supply ramp, near 0.5 us, at 13 to 30
+Newton iterations a time point. It finished in under 2.5 s to 1.2 us when either the SCR
+anode or the third trigger diode was removed, so the cause is the loop of pad, Lsh, anode
 junction and trigger string, whose junctions carry almost no current at -40 C. Bleed
 resistors on the string's nodes, a larger ``gmin``, ``rshunt``, ``chgtol``, ``abstol`` and a
-1 uV offset on the source did not cure it. Adding an estimated well-to-substrate capacitance
-on the two inner string nodes let one value (35 fF) run the whole transient in 40 s, but 37 fF
-stalled again, so that was not adopted as a fix. The ``function`` row stays open at
-fast_cold, and the bench is limited to three minutes a corner so that the stall cannot hold
-up CI.
+1 uV offset on the source did not cure it. An estimated well-to-substrate capacitance on the
+two inner string nodes let one value (35 fF) run the whole transient in 40 s, but 37 fF
+stalled again, so that was not adopted. Once the trigger diodes were widened to 168 um for
+the human-body-model discharge, the fast_cold run completed in 119 s with a gain of 19.3 dB
+(run: ``signoff sim signoff/lna.toml function --corner fast_cold --samples 0``, schematic).
+That is twice the 60 s planned for a corner, and the stall may return with any change to
+the loop, so the bench is allowed five minutes a corner.
 
 Bench sources below ground during the ramp
 ------------------------------------------
