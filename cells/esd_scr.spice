@@ -10,12 +10,11 @@ xanode pad nw sky130_fd_pr__diode_pd2nw_05v5 area=537.6 perim=361.6
 xcathode vss nw sky130_fd_pr__diode_pw2nd_05v5 area=67.2 perim=336.8
 
 * trigger string
-* Three junctions keep the trigger near 4 forward drops, above a 1.8 V swing. Each is 168 um by 4 um in its
-* own well, as wide as the SCR, because the string carries most of a 2 ns discharge until the SCR latches.
-* At 30 um their 5 ohm each held the pad at 6.5 V there. They hang on the well node, so C_scr is unchanged.
-xtrig1 nw t1 sky130_fd_pr__diode_pd2nw_05v5 area=672 perim=344
-xtrig2 t1 t2 sky130_fd_pr__diode_pd2nw_05v5 area=672 perim=344
-xtrig3 t2 vss sky130_fd_pr__diode_pd2nw_05v5 area=672 perim=344
+* Three junctions keep the trigger near 4 forward drops, above a 1.8 V swing. Each is 30 um by 4 um in its own
+* well, half the SCR width as in the reference devices, to carry the base current until the SCR latches.
+xtrig1 nw t1 sky130_fd_pr__diode_pd2nw_05v5 area=120 perim=68
+xtrig2 t1 t2 sky130_fd_pr__diode_pd2nw_05v5 area=120 perim=68
+xtrig3 t2 vss sky130_fd_pr__diode_pd2nw_05v5 area=120 perim=68
 
 * well capacitor
 * Three 30 um squares give 5.45 pF, 12.5 times the anode junction, so the well is an AC ground at 2.44 GHz

@@ -96,11 +96,11 @@ junction and trigger string, whose junctions carry almost no current at -40 C. B
 resistors on the string's nodes, a larger ``gmin``, ``rshunt``, ``chgtol``, ``abstol`` and a
 1 uV offset on the source did not cure it. An estimated well-to-substrate capacitance on the
 two inner string nodes let one value (35 fF) run the whole transient in 40 s, but 37 fF
-stalled again, so that was not adopted. Once the trigger diodes were widened to 168 um for
-the human-body-model discharge, the fast_cold run completed in 119 s with a gain of 19.3 dB
-(run: ``signoff sim signoff/lna.toml function --corner fast_cold --samples 0``, schematic).
-That is twice the 60 s planned for a corner, and the stall may return with any change to
-the loop, so the bench is allowed five minutes a corner.
+stalled again, so that was not adopted. Trigger diodes widened to 168 um let the fast_cold
+run complete in 119 s (gain 19.3 dB), but with them the operating points of the small-signal
+benches no longer converged within a minute, so the 30 um string was kept. The ``function``
+row stays open at fast_cold, and the bench is limited to three minutes a corner so that the
+stall cannot hold up CI.
 
 Bench sources below ground during the ramp
 ------------------------------------------
