@@ -92,7 +92,9 @@ comes from it.
 
 The whole-circuit transient stalls in its supply ramp at fast_cold, for numerical reasons
 described in `doc/design_notes.rst`, so that corner of the `function` row is open. The
-model's rows and the human-body-model figures are not measured yet. Everything that is not
+model's rows and the human-body-model figures are not measured yet. Note that `signoff`
+does not run the human-body-model rows, because their bench is unpowered and never uses
+the corner's supply. Everything that is not
 met stands in `signoff/pending` with its reason.
 
 ## Documents
