@@ -25,7 +25,8 @@ devices failed on the way:
 A pfet_01v8_lvt of 20 um by 0.35 um in its own well tied to ``iref`` drops under 0.1 V, so
 ``iref`` is 0.84 to 0.97 V over the four corners with 98 to 99.7 uA delivered (run:
 ``signoff sim signoff/lna.toml ac --corner tt,slow_cold,slow_hot,fast_cold --samples 0``,
-schematic). The bench source was widened to 80 um at L = 1 um for the same reason.
+schematic, with the first bench source). The bench source was widened for the same reason, and
+reached its final form later (see below).
 
 Shunt coil row at every corner
 ------------------------------

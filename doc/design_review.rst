@@ -106,8 +106,8 @@ Second round
        slow_hot.
      - serious
      - ``iref`` enters at the replica stack's drain through a low-Vt pfet switch in its own
-       well, and ``vcas`` comes from a separate switched divider. The bench source is 80 um
-       wide.
+       well, and ``vcas`` comes from a separate switched divider. The bench source is a pfet
+       mirror of 160 um by 2 um, fed through an nfet mirror.
      - ``iref_voltage`` (at most 1.1 V) and ``iref_current`` (at least 95 uA) rows at every
        corner
    * - 11
