@@ -4,13 +4,14 @@ PYTHON_SYSTEM ?= /usr/bin/python3
 VENV ?= .venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ac noise esd_ac sparam p1db standby power function nf_penalty
+BENCHES := ac noise esd_ac sparam p1db standby power function nf_penalty hbm
+CORNERS := tt slow_hot slow_cold fast_cold
 CORNER ?= tt
 
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export MPLCONFIGDIR := $(abspath build/matplotlib)
 
-.PHONY: all venv tables pytest sim signoff test clean
+.PHONY: all venv tables pytest sim hbm signoff test clean
 
 all: test
 
@@ -38,6 +39,15 @@ sim: venv
 		signoff sim signoff/lna.toml $$bench --corner $(CORNER) --samples 0 || exit 1; \
 	done
 
+# human-body-model bench at every corner
+# signoff run leaves the hbm rows unmeasured, since the unpowered deck never uses {vdd}, so this target
+# runs the bench itself and fails when a discharge does not complete. Its peaks gate nothing.
+hbm: venv
+	@for corner in $(CORNERS); do \
+		echo "== hbm at $$corner"; \
+		signoff sim signoff/lna.toml hbm --corner $$corner --out build/signoff/hbm_$$corner || exit 1; \
+	done
+
 # sign-off of every configuration
 signoff: venv
 	@for config in $(CONFIGS); do \
@@ -45,7 +55,7 @@ signoff: venv
 		signoff run $$config || exit 1; \
 	done
 
-test: tables pytest signoff
+test: tables pytest hbm signoff
 
 clean:
 	rm -rf build

@@ -36,6 +36,31 @@ vsense irefsrc iref 0
 .save v(vsrc) v(xmix.gp) v(en) v(vdd) v(iref) v(xdut.xdie.xclamp.gate) i(vsense)
 
 .control
+* correct the kit diodes of esd_scr
+* The kit's picohm series resistance in these junctions stalls the supply ramp at fast_cold. Each is set to
+* the kit's 600 or 981 ohm um2, and the sidewall capacitance is folded into the bottom junction's, as in the
+* human-body-model bench. C_scr at 0 V is unchanged.
+set diodes = ( xanode xcathode xtrig1 xtrig2 xtrig3 )
+set kinds = ( pd2nw pw2nd pd2nw pd2nw pd2nw )
+set models = ( pdiode ndiode pdiode pdiode pdiode )
+set series = ( 600 981 600 600 600 )
+foreach diode 1 2 3 4 5
+  set model = @xdut.xdie.xesd.$diodes[$diode]:$models[$diode]
+  set device = @d.xdut.xdie.xesd.$diodes[$diode].dsky130_fd_pr__diode_$kinds[$diode]_05v5
+  let cj_old = -1
+  let rs_now = -1
+  let cj_old = {$model}[cj]
+  let cj_new = cj_old + {$model}[cjsw]*{$device}[pj]/{$device}[area]
+  altermod {$model}[cj] = $&cj_new
+  altermod {$model}[cjsw] = 0
+  altermod {$model}[rs] = $series[$diode]
+  let rs_now = {$model}[rs]
+  if cj_old le 0 | rs_now ne $series[$diode]
+    echo "ERROR: kit diode $diodes[$diode] of esd_scr was not found or not corrected"
+    quit 1
+  end
+end
+
 * whole run
 tran 20p $&tstop 0 0.2n
 

@@ -1,5 +1,7 @@
 human-body-model discharge
-.option num_threads=1
+* M2's body network stalls the solver at fast_cold in a PD discharge at the default tolerance. At 3e-3 the
+* peaks at tt move by 1 % or less.
+.option num_threads=1 reltol=3e-3
 .include cells/lna_top.spice
 .include benches/hbm_scr_model.spice
 
@@ -21,7 +23,7 @@ xregen rfin nw vss scr_regen
 * HBM network
 * An uncharged 100 pF behind a 2 kV source is the charged capacitor, so the operating point stays that of the
 * unpowered chip. The source closes as a raised cosine over 1 ns. An ideal step starts dI/dt at its full value
-* at once, which rings the 2.44 GHz pad tank and nearly doubles the pad's peak, so the closing time stands for
+* at once, which rings the 2.44 GHz pad tank and adds up to 3.6 V to the pad's peak, so the closing time stands for
 * the tester's own bandwidth. With it, 1.413 uH gives a 2.0 ns rise and 8.904 uH a 10.0 ns rise into a short.
 vcharge charge 0 pwl(0 0 0.125n {0.0381*2000*polarity} 0.25n {0.1464*2000*polarity} 0.375n {0.3087*2000*polarity}
 + 0.5n {0.5*2000*polarity} 0.625n {0.6913*2000*polarity} 0.75n {0.8536*2000*polarity}
@@ -38,14 +40,13 @@ set rises = ( 2 10 )
 set coils = ( 1.413e-6 8.904e-6 )
 
 * kit diodes of esd_scr
-* ngspice scales the kit's series resistance of these junctions by 1e-12, which leaves a node of picohms
-* inside each one and stalls the solver. It also takes a sidewall's forward-bias charge from the bottom
-* junction's coefficient, a step in charge that the trigger string and the P-well junction cross.
-* Each run therefore restores the kit's own 600 and 981 ohm um2 and folds the sidewall capacitance into
-* the bottom junction's, which keeps C_scr at 0 V.
-set diodes = ( xanode:pdiode xcathode:ndiode xtrig1:pdiode xtrig2:pdiode xtrig3:pdiode )
-set areas = ( 537.6 67.2 120 120 120 )
-set perims = ( 361.6 336.8 68 68 68 )
+* The kit writes these junctions' series resistance as 600e-12 and 981e-12 ohm per square micron, so each has
+* picohms, and the PS run at a 10 ns rise stops with a time step too small. Each run sets 600 and 981 ohm um2
+* instead and folds the sidewall capacitance into the bottom junction's, without which the NS run at tt stalls.
+* C_scr at 0 V is unchanged.
+set diodes = ( xanode xcathode xtrig1 xtrig2 xtrig3 )
+set kinds = ( pd2nw pw2nd pd2nw pd2nw pd2nw )
+set models = ( pdiode ndiode pdiode pdiode pdiode )
 set series = ( 600 981 600 600 600 )
 
 foreach index 1 2 3 4
@@ -72,12 +73,13 @@ foreach index 1 2 3 4
 
     * correct the kit diodes and check that each one took
     foreach diode 1 2 3 4 5
-      set model = @xdut.xdie.xesd.$diodes[$diode]
+      set model = @xdut.xdie.xesd.$diodes[$diode]:$models[$diode]
+      set device = @d.xdut.xdie.xesd.$diodes[$diode].dsky130_fd_pr__diode_$kinds[$diode]_05v5
       let cj_old = -1
       let rs_now = -1
       let cjsw_now = -1
       let cj_old = {$model}[cj]
-      let cj_new = cj_old + {$model}[cjsw]*$perims[$diode]/$areas[$diode]
+      let cj_new = cj_old + {$model}[cjsw]*{$device}[pj]/{$device}[area]
       altermod {$model}[cj] = $&cj_new
       altermod {$model}[cjsw] = 0
       altermod {$model}[rs] = $series[$diode]

@@ -2,8 +2,9 @@
 .subckt rail_clamp vdd vss
 
 * trigger RC
-* Three 0.35 um by 50 um segments give 142 kohm and two 25 um MIM squares 2.55 pF, 0.36 us at typical.
-* It is held this short because the slow_hot corner stretches it by a third, and a 0.8 us supply ramp must leave the clamp off there
+* Three 0.35 um by 50 um segments give 152 kohm and two 25 um MIM squares 2.53 pF, 0.385 us at tt and
+* 0.505 us at slow_hot (178 kohm, 2.84 pF). It is held this short because a supply ramp of six time
+* constants must fit the whole-circuit testbench.
 xrc1 vdd r1 vss sky130_fd_pr__res_high_po w=0.35 l=50
 xrc2 r1 r2 vss sky130_fd_pr__res_high_po w=0.35 l=50
 xrc3 r2 sense vss sky130_fd_pr__res_high_po w=0.35 l=50
@@ -16,15 +17,17 @@ xmp1 inv1 sense vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 p
 xmn1 inv1 sense vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * second inverter
+* The 8 um nfet pulls the driver's gates down fast, which sets how soon the clamp takes a discharge
 xmp2 inv2 inv1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmn2 inv2 inv1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn2 inv2 inv1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * gate driver
-* Sized to slew the 4 pF clamp gate in about 2 ns
-xmp3_1 gate inv2 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.35 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmp3_2 gate inv2 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.35 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmp3_3 gate inv2 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.35 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmp3_4 gate inv2 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.35 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* L = 0.18 um turns the clamp on sooner in a discharge than 0.35 um did, and leaks less in standby than
+* the minimum length
+xmp3_1 gate inv2 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmp3_2 gate inv2 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmp3_3 gate inv2 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmp3_4 gate inv2 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmn3_1 gate inv2 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmn3_2 gate inv2 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 

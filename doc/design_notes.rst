@@ -99,9 +99,34 @@ resistors on the string's nodes, a larger ``gmin``, ``rshunt``, ``chgtol``, ``ab
 two inner string nodes let one value (35 fF) run the whole transient in 40 s, but 37 fF
 stalled again, so that was not adopted. Trigger diodes widened to 168 um let the fast_cold
 run complete in 119 s (gain 19.3 dB), but with them the operating points of the small-signal
-benches no longer converged within a minute, so the 30 um string was kept. The ``function``
-row stays open at fast_cold, and the bench is limited to three minutes a corner so that the
-stall cannot hold up CI.
+benches no longer converged within a minute, so the 30 um string was kept.
+
+The cause lies in the kit's junction models. They give the series resistance as 600e-12 (P+
+to N-well) and 981e-12 (P-well to N+) ohm per square micron, so each SCR junction has picohms
+in series, an internal node that the solver cannot settle. The ``function`` bench now sets
+600 and 981 ohm um2 with ``altermod`` before the transient, and folds each junction's
+sidewall capacitance into its bottom capacitance, which keeps C_scr at 0 V. With that the
+bench completes at all four corners in 39 to 43 s, with gain of 19.2 dB at tt and 19.3 dB at
+fast_cold (runs: ``signoff sim`` of a copy of the bench at each corner, then ``signoff sim
+signoff/lna.toml function --corner fast_cold``, schematic). The 1.1 ohm now in series with the
+anode's 0.4 pF limits its Q to about 150 at 2.44 GHz, so the small-signal benches keep the
+kit's values.
+
+Discharge bench stalls
+----------------------
+
+The first ``hbm`` deck stopped at tt with "timestep too small" in the SCR's regenerative
+bench model. With the kit's picohm series resistance the PS run at a 10 ns rise fails that
+way, and with only the series resistance corrected the NS run stalls, until the sidewall
+capacitance is also folded into the bottom junction (runs: ``signoff sim`` of copies of the
+deck at tt, schematic). The bench corrects both, as ``function`` does. At the default
+``reltol`` the bench stalls at fast_cold, so it runs at 3e-3, which moves the peaks at tt
+by less than 0.2 %.
+
+An ideal 2 kV step would start the discharge current's slope at its full value and ring the
+pad's tank, so the source closes as a raised cosine over 1 ns, which stands for the
+tester's own bandwidth. The series coil of the discharge network then sets the 2 ns and 10 ns
+rises (1.413 uH and 8.904 uH).
 
 Bench sources below ground during the ramp
 ------------------------------------------
@@ -124,3 +149,15 @@ With ``en`` low at 1.98 V and 125 C, the low-Vt pfet that opens ``iref`` still p
 total of 10.5 uA meets the specification's 30 uA (run: ``signoff sim signoff/lna.toml standby
 --corner tt,slow_hot,slow_cold,fast_cold --samples 0``, schematic), so the switch is kept. A
 longer channel would cut the leakage if the margin is needed later.
+
+Fast negative discharges
+------------------------
+
+At a 2 ns rise the 10.5 nH shunt coil carries all of a negative discharge while its current
+climbs fastest, so the pad reaches 10.6 V in NS and 12.1 V in ND,
+and the gate 9.9 V (run: ``make hbm``, schematic, tt). At a 10 ns rise every mode stays
+under 5 V, with 4.6 V on the pad in ND the highest. The plan's budget holds the coil to the
+10 ns rise, and an added N+ to P-well diode from the pad to ``vss`` was not adopted because
+the specification gives negative discharges to the coil. The hbm rows gate nothing, and the
+2 ns figures stand in ``signoff/pending``.
+

@@ -36,7 +36,9 @@ First round
      - serious
      - A ``cap_mim_m3_1`` holds the SCR well at AC ground, so the pad sees the anode junction
        alone (0.40 pF at tt) and Lsh is 10.5 nH with about 1 ohm of winding.
-     - ``esd_ac`` bench and its ``lsh_tuning`` row; ``hbm`` NS and ND figures
+     - ``esd_ac`` bench and its ``lsh_tuning`` row; ``hbm`` NS and ND figures, 2.34 and
+       4.59 V on the pad at a 10 ns rise and 10.6 and 12.1 V at a 2 ns rise (``make hbm``,
+       tt, schematic)
    * - 3
      - The sizing ranges admitted a 13.6 dB design, the Ls rule ignored the coils' loss, and
        a bench referred to the open-circuit source voltage would read 6 dB low.
@@ -77,7 +79,8 @@ First round
      - minor
      - A 2 ns and a 10 ns rise, each mode as its own run, and no figure for a mode whose run
        failed.
-     - ``hbm`` bench
+     - ``hbm`` bench, which fails a mode whose run stopped early, whose current peak is
+       outside 1.1 to 1.5 A or whose rise is more than 10 % off
 
 Second round
 ------------
@@ -117,7 +120,8 @@ Second round
      - The IP is unpowered with ``en``, ``iref`` and ``rfout`` through 1 Gohm, PS and NS zap
        against ``vss`` with ``vdd`` floating, PD and ND against ``vdd`` with ``vss``
        floating, and both rises run.
-     - ``hbm`` bench and its rows
+     - ``hbm`` bench through ``make hbm`` at every corner, since ``signoff run`` leaves its
+       rows unmeasured (``hbm_rows`` in ``signoff/pending``)
    * - 12
      - A supply ramp only twice the clamp's RC leaves the RC node near the first inverter's
        trip point, so the clamp conducts through the ramp unseen, and bench supplies fixed

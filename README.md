@@ -61,7 +61,7 @@ off. `SIGNOFF OPEN` means that every failure is on the pending list, `signoff/pe
 You need two commands:
 
     make sim      # every bench at one corner (CORNER=tt by default), on the schematic
-    make test     # gm/ID tables, Python tests, then signoff run on each configuration
+    make test     # gm/ID tables, Python tests, the hbm bench, then signoff run on each configuration
 
 `make test` creates a Python environment in `.venv` with the packages of `requirements.txt`.
 `.ci/run` installs the system packages and then calls `make test`.
@@ -90,12 +90,12 @@ comes from it.
 | Current delivered into `iref` (project row) | at least 95 uA | 98.8 uA | slow_cold | 96.3 uA |
 | Lsh against the value implied by C_scr (project row, tt) | within 5 % | 0.4 % | tt only | |
 
-The whole-circuit transient stalls in its supply ramp at fast_cold, for numerical reasons
-described in `doc/design_notes.rst`, so that corner of the `function` row is open. The
-model's rows and the human-body-model figures are not measured yet. Note that `signoff`
-does not run the human-body-model rows, because their bench is unpowered and never uses
-the corner's supply. Everything that is not
-met stands in `signoff/pending` with its reason.
+The model's rows are not measured yet. `signoff run` leaves the human-body-model rows
+unmeasured, because their bench is unpowered and never uses the corner's supply, so
+`make hbm` runs that bench at every corner and fails when a discharge does not complete.
+Its peaks gate nothing. At a 10 ns rise every mode stays under 5 V at tt, and at a 2 ns
+rise none does (pad 12.1 V and gate 9.9 V at worst, in ND, from `make hbm`, schematic).
+Everything that is not met stands in `signoff/pending` with its reason.
 
 ## Documents
 
