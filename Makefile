@@ -11,7 +11,7 @@ CORNER ?= tt
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export MPLCONFIGDIR := $(abspath build/matplotlib)
 
-.PHONY: all venv tables pytest sim hbm signoff test clean
+.PHONY: all venv tables pytest sim hbm pending signoff test clean
 
 all: test
 
@@ -48,6 +48,12 @@ hbm: venv
 		signoff sim signoff/lna.toml hbm --corner $$corner --out build/signoff/hbm_$$corner || exit 1; \
 	done
 
+# open items, which signoff prints only where a row fails
+pending:
+	@echo "== open items in signoff/pending"
+	@test -s signoff/pending
+	@sed 's/^/  /' signoff/pending
+
 # sign-off of every configuration
 signoff: venv
 	@for config in $(CONFIGS); do \
@@ -55,7 +61,7 @@ signoff: venv
 		signoff run $$config || exit 1; \
 	done
 
-test: tables pytest hbm signoff
+test: tables pytest hbm pending signoff
 
 clean:
 	rm -rf build

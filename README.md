@@ -84,7 +84,7 @@ comes from it.
 | Standby current at 1.98 V, 125 C | at most 30 uA | 2.7 uA | fast_cold | 10.5 uA |
 | Supply power | at most 16 mW | 8.5 mW | tt only | |
 | Supply power over 20 mismatch samples | at most 16 mW | | tt | 9.2 mW |
-| Whole circuit from power-up, gain | at least 14 dB | 19.3 dB | slow_hot | 18.2 dB (fast_cold not measured) |
+| Whole circuit from power-up, gain | at least 14 dB | 19.2 dB | slow_hot | 18.2 dB |
 | Noise-figure cost of the protection (stretch) | at most 0.4 dB | 0.16 dB | slow_hot | 0.18 dB |
 | `iref` voltage at 100 uA (project row) | at most 1.1 V | 0.89 V | slow_cold | 0.96 V |
 | Current delivered into `iref` (project row) | at least 95 uA | 98.8 uA | slow_cold | 96.3 uA |
@@ -95,7 +95,8 @@ unmeasured, because their bench is unpowered and never uses the corner's supply,
 `make hbm` runs that bench at every corner and fails when a discharge does not complete.
 Its peaks gate nothing. At a 10 ns rise every mode stays under 5 V at tt, and at a 2 ns
 rise none does (pad 12.1 V and gate 9.9 V at worst, in ND, from `make hbm`, schematic).
-Everything that is not met stands in `signoff/pending` with its reason.
+Everything that is not met stands in `signoff/pending` with its reason, and `make test`
+prints that list before the sign-off.
 
 ## Documents
 
