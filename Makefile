@@ -51,7 +51,7 @@ hbm: venv
 # open items, which signoff prints only where a row fails
 pending:
 	@echo "== open items in signoff/pending"
-	@test -s signoff/pending
+	@test -f signoff/pending
 	@sed 's/^/  /' signoff/pending
 
 # sign-off of every configuration

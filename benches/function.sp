@@ -1,9 +1,9 @@
 lna whole circuit from power-up
 .option num_threads=1
 
-* Gear integration with steps of 0.2 ns or less, because trapezoidal integration, or longer steps, let
-* numerical noise in the SCR's trigger string grow until the step collapses to femtoseconds. A trtol of 1
-* holds the carrier near 30 points a cycle, where gear's own damping is small.
+* Gear integration with steps of 0.2 ns or less, and a trtol of 1, which holds the carrier near 30 points
+* a cycle where gear's own damping is small. Trapezoidal integration at the default trtol took steps longer
+* than a tenth of a carrier cycle at fast_cold, too coarse for the gain measurement.
 .option method=gear trtol=1
 .include cells/lna_top.spice
 .include benches/bench_parts.spice

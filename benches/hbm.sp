@@ -1,6 +1,5 @@
 human-body-model discharge
-* M2's body network stalls the solver at fast_cold in a PD discharge at the default tolerance. At 3e-3 the
-* peaks at tt move by 1 % or less.
+* At the default reltol the PD discharge stalls at fast_cold. At 3e-3 the peaks at tt move by less than 0.2 %.
 .option num_threads=1 reltol=3e-3
 .include cells/lna_top.spice
 .include benches/hbm_scr_model.spice

@@ -22,8 +22,8 @@ xmp2 inv2 inv1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 p
 xmn2 inv2 inv1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * gate driver
-* L = 0.18 um turns the clamp on sooner in a discharge than 0.35 um did, and leaks less in standby than
-* the minimum length
+* L = 0.18 um turns the clamp on sooner than 0.35 um, which took the pad to 5.5 V in a 10 ns ND discharge
+* at tt (4.6 V now). The minimum length would leak more in standby.
 xmp3_1 gate inv2 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmp3_2 gate inv2 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmp3_3 gate inv2 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58

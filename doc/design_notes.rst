@@ -110,7 +110,9 @@ bench completes at all four corners in 39 to 43 s, with gain of 19.2 dB at tt an
 fast_cold (runs: ``signoff sim`` of a copy of the bench at each corner, then ``signoff sim
 signoff/lna.toml function --corner fast_cold``, schematic). The 1.1 ohm now in series with the
 anode's 0.4 pF limits its Q to about 150 at 2.44 GHz, so the small-signal benches keep the
-kit's values.
+kit's values. With the correction, trapezoidal integration no longer collapsed at fast_cold,
+but at the default ``trtol`` it took steps longer than a tenth of a carrier cycle, so the
+bench keeps gear.
 
 Discharge bench stalls
 ----------------------
@@ -160,4 +162,13 @@ under 5 V, with 4.6 V on the pad in ND the highest. The plan's budget holds the 
 10 ns rise, and an added N+ to P-well diode from the pad to ``vss`` was not adopted because
 the specification gives negative discharges to the coil. The hbm rows gate nothing, and the
 2 ns figures stand in ``signoff/pending``.
+
+Rail clamp slow to take a discharge
+-----------------------------------
+
+With the clamp's driver pfets at L = 0.35 um the pad reached 5.5 V in a 10 ns ND discharge at
+tt, since the longer pfets drive the clamp gate more slowly. At L = 0.18 um the peak is 4.6 V
+(runs: ``signoff sim`` of the ``hbm`` bench at tt with a copy of the cells that differs only
+in that length, then ``make hbm``, schematic). Standby current stays
+at 10.6 uA at worst (``signoff run signoff/lna.toml`` in CI, schematic).
 
