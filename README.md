@@ -61,7 +61,7 @@ off. `SIGNOFF OPEN` means that every failure is on the pending list, `signoff/pe
 You need two commands:
 
     make sim      # every bench at one corner (CORNER=tt by default), on the schematic
-    make test     # gm/ID tables, Python tests, the hbm bench, then signoff run on each configuration
+    make test     # gm/ID tables, Python tests, then signoff run on each configuration
 
 `make test` creates a Python environment in `.venv` with the packages of `requirements.txt`.
 `.ci/run` installs the system packages and then calls `make test`.
@@ -90,11 +90,11 @@ comes from it.
 | Current delivered into `iref` (project row) | at least 95 uA | 98.8 uA | slow_cold | 96.3 uA |
 | Lsh against the value implied by C_scr (project row, tt) | within 5 % | 0.4 % | tt only | |
 
-The model's rows are not measured yet. `signoff run` leaves the human-body-model rows
-unmeasured, because their bench is unpowered and never uses the corner's supply, so
-`make hbm` runs that bench at every corner and fails when a discharge does not complete.
-Its peaks gate nothing. At a 10 ns rise every mode stays under 5 V at tt, and at a 2 ns
-rise none does (pad 12.1 V and gate 9.9 V at worst, in ND, from `make hbm`, schematic).
+The model's rows are not measured yet. The human-body-model rows are stretch rows and gate
+nothing. `signoff run` runs their unpowered bench at every corner: at a 10 ns rise every mode
+stays under 5 V, and at a 2 ns rise none does (pad 12.2 V in ND at slow_hot and gate 10.1 V
+in ND at slow_hot, from `signoff run signoff/lna.toml`, schematic). `make hbm` runs the same
+bench on its own at every corner, for a look at the discharges while designing.
 Everything that is not met stands in `signoff/pending` with its reason, and `make test`
 prints that list before the sign-off.
 
