@@ -27,7 +27,6 @@ CUT = {
 }
 STACK = ["li", "met1", "met2", "met3", "met4", "met5"]
 CUT_ABOVE = {"li": "mcon", "met1": "via", "met2": "via2", "met3": "via3", "met4": "via4"}
-WIDTH = {"li": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.3, "met4": 0.3, "met5": 1.6}
 GRID = 0.005
 
 
@@ -79,15 +78,10 @@ def via_stack(cell, x0, y0, x1, y1, bottom, top):
         cuts(cell, kind, x0, y0, x1, y1, margin=enclosure)
 
 
-def contact_strip(cell, x0, y0, x1, y1, base_enclosure=0.06):
-    """Licons over diffusion, tap or poly, under li."""
-    cuts(cell, "licon", x0, y0, x1, y1, margin=base_enclosure)
-
-
 # Devices
 
 
-def mos(cell, x0, y0, w, l, nf, kind="n", gates="top", gate_layer="met1"):
+def mos(cell, x0, y0, w, l, nf, kind="n", gates="top"):
     """Multi-finger transistor with its lower-left diffusion corner at (x0, y0).
 
     Source and drain columns alternate: even columns are strapped on met2 below the device and odd
@@ -227,6 +221,457 @@ def diode(cell, x0, y0, w, l, kind="p"):
     box(cell, "li", x0, y0, x0 + w, y0 + l)
     cuts(cell, "mcon", x0, y0, x0 + w, y0 + l, margin=0.03)
     return box(cell, "met1", x0, y0, x0 + w, y0 + l)
+
+
+# Amplifier transistors and reference pair
+
+PITCH = 0.48
+FINGER_W = 5.3
+FINGER_L = 0.15
+
+
+def dummy(cell, x0, y0, w, l):
+    """One-finger nfet with gate, source and drain joined on li, gate bar below."""
+    columns = [x0 + 0.145, x0 + 0.145 + l + 0.33]
+    x1 = columns[-1] + 0.145
+    box(cell, "diff", x0, y0, x1, y0 + w)
+    box(cell, "nsdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y0 + w + 0.125)
+    b0 = y0 - 0.55
+    for cx in columns:
+        cuts(cell, "licon", cx - 0.085, y0, cx + 0.085, y0 + w, margin=0.06)
+        box(cell, "li", cx - 0.085, b0 + 0.09, cx + 0.085, y0 + w + 0.02)
+    gx = columns[0] + 0.165
+    box(cell, "poly", gx, y0 - 0.2, gx + l, y0 + w + 0.13)
+    box(cell, "poly", x0, b0, x1, b0 + 0.35)
+    box(cell, "npc", x0 - 0.1, b0 - 0.01, x1 + 0.1, b0 + 0.36)
+    cuts(cell, "licon", x0, b0, x1, b0 + 0.35, margin=0.09)
+    box(cell, "li", x0 + 0.01, b0 + 0.09, x1 - 0.01, b0 + 0.26)
+    return {"columns": columns, "x1": x1}
+
+
+def draw_lna_core(lib):
+    cell = lib.new_cell("lna_core")
+    x_start = 1.6
+    row1 = 8.5
+    row2 = row1 + FINGER_W + 1.55
+    top1 = row1 + FINGER_W
+    top2 = row2 + FINGER_W
+
+    def col(k):
+        return x_start + 0.145 + k * PITCH
+
+    def origin(k):
+        return col(k) - 0.145
+
+    # Give each group its own diffusion on the common pitch, because a shared end column would
+    # join the reference finger or a dummy to the nets of M1 and M2.
+    left_dummy, left_main, reference, right_main, right_dummy = 0, 6, 31, 35, 63
+
+    # draw the input row
+    m1a = mos(cell, origin(left_main), row1, FINGER_W, FINGER_L, 22, gates="both")
+    mos(cell, origin(reference), row1, FINGER_W, FINGER_L, 1, gates="bottom")
+    m1b = mos(cell, origin(right_main), row1, FINGER_W, FINGER_L, 23, gates="both")
+
+    # draw the cascode row
+    m2a = mos(cell, origin(left_main), row2, FINGER_W, FINGER_L, 22, gates="top")
+    mos(cell, origin(reference), row2, FINGER_W, FINGER_L, 1, gates="top")
+    m2b = mos(cell, origin(right_main), row2, FINGER_W, FINGER_L, 23, gates="top")
+
+    # add dummies at the row ends
+    dummies = []
+    for y0 in (row1, row2):
+        dummies.append(dummy(cell, origin(left_dummy), y0, FINGER_W, FINGER_L))
+        dummies.append(dummy(cell, origin(right_dummy), y0, FINGER_W, FINGER_L))
+
+    # ring the rows with substrate tap
+    ring_x0, ring_x1 = 0.5, dummies[1]["x1"] + 1.1
+    ring_top = top2 + 1.8
+    tap(cell, ring_x0, 0.6, ring_x1, 3.4, kind="p", met1=True)
+    tap(cell, ring_x0, 3.4, ring_x0 + 0.5, ring_top, kind="p", met1=False)
+    tap(cell, ring_x1 - 0.5, 3.4, ring_x1, ring_top, kind="p", met1=False)
+    tap(cell, ring_x0, ring_top, ring_x1, ring_top + 0.5, kind="p", met1=False)
+    for y0 in (row1, row2):
+        box(cell, "li", ring_x0 + 0.5, y0 + 2.0, col(left_dummy), y0 + 2.5)
+        box(cell, "li", col(right_dummy + 1), y0 + 2.0, ring_x1 - 0.5, y0 + 2.5)
+
+    # mark the block outline
+    s_bus_x0 = ring_x1 + 0.6
+    s_bus_x1 = s_bus_x0 + 2.5
+    width = s_bus_x1 + 2.6
+    height = top2 + 4.5
+    box(cell, "boundary", 0, 0, width, height)
+
+    # join the vss rail to the bottom tap
+    box(cell, "met3", 0, 0, width, 4.0)
+    via_stack(cell, ring_x0, 0.6, ring_x1, 3.4, "met1", "met3")
+    label(cell, "vss", "met3", 1.0, 2.0)
+
+    # drop the reference source to the vss rail
+    box(cell, "met2", col(reference) - 0.13, 2.0, col(reference) + 0.13, row1 - 0.85)
+
+    # link the input gate bars in the end gaps and over the reference finger
+    link_left = (col(left_dummy + 1) + col(left_main)) / 2
+    link_right = (col(right_main + 23) + col(right_dummy)) / 2
+    for device, link in ((m1a, link_left), (m1b, link_right)):
+        box(cell, "met1", link - 0.3, row1 - 0.49, link + 0.3, top1 + 0.49)
+        for side in ("top", "bottom"):
+            bar = device["gate"][side]
+            box(cell, "met1", min(link, bar[0]), bar[1], max(link, bar[2]), bar[3])
+    top_a, top_b = m1a["gate"]["top"], m1b["gate"]["top"]
+    box(cell, "met1", top_a[2], top_a[1], top_b[0], top_a[3])
+
+    # run the gate up the left gap
+    via_stack(cell, link_left - 0.3, row1 - 0.49, link_left + 0.3, top1 + 0.49, "met1", "met3")
+    box(cell, "met3", link_left - 0.75, row1 - 0.49, link_left + 0.75, height)
+    label(cell, "g", "met3", link_left, height - 1.0)
+
+    # widen the source straps and run them to the right side
+    s_bottom = row1 - 2.45
+    for device in (m1a, m1b):
+        strap = device["straps"]["low"]
+        via_stack(cell, strap[0], s_bottom, strap[2], row1 - 1.0, "met2", "met3")
+        box(cell, "met2", strap[0], s_bottom, strap[2], strap[3])
+    box(cell, "met3", m1a["straps"]["low"][0], s_bottom, s_bus_x1, row1 - 1.0)
+    box(cell, "met3", s_bus_x0, s_bottom, s_bus_x1, height)
+    label(cell, "s", "met3", (s_bus_x0 + s_bus_x1) / 2, height - 1.0)
+
+    # join both halves of the cascode node
+    x_left = m2a["straps"]["low"][2]
+    x_right = m2b["straps"]["low"][0]
+    via_stack(cell, x_left - 1.7, top1 + 0.85, x_left, top1 + 1.25, "met1", "met2")
+    via_stack(cell, x_right, top1 + 0.85, x_right + 1.7, top1 + 1.25, "met1", "met2")
+    box(cell, "met1", x_left - 1.7, top1 + 0.7, x_right + 1.7, top1 + 1.3)
+
+    # join the reference drain to the replica source
+    box(cell, "met2", col(reference) - 0.13, top1 + 0.3, col(reference + 1) + 0.13, top1 + 1.25)
+
+    # run vbias from the reference gate to the replica drain and out on the right
+    x_ref = col(reference + 1)
+    via_stack(cell, x_ref - 0.2, row1 - 0.64, x_ref + 0.2, row1 - 0.26, "met1", "met3")
+    via_stack(cell, x_ref - 0.2, top2 + 0.85, x_ref + 0.2, top2 + 1.25, "met2", "met3")
+    vbias_y0, vbias_y1 = top2 + 2.2, top2 + 2.7
+    box(cell, "met3", x_ref - 0.2, row1 - 0.64, x_ref + 0.2, vbias_y1)
+    box(cell, "met3", x_ref - 0.2, vbias_y0, s_bus_x0 - 0.6, vbias_y1)
+    via_stack(cell, s_bus_x0 - 1.2, vbias_y0, s_bus_x0 - 0.6, vbias_y1, "met2", "met3")
+    box(cell, "met2", s_bus_x0 - 1.2, vbias_y0, width, vbias_y1)
+    via_stack(cell, width - 2.0, top2 + 2.0, width, top2 + 4.0, "met2", "met3")
+    label(cell, "vbias", "met3", width - 1.0, top2 + 3.0)
+
+    # extend the vcas bar to the right edge
+    bar = m2a["gate"]["top"]
+    box(cell, "met1", bar[0], bar[1], width, bar[3])
+    vcas_y = (bar[1] + bar[3]) / 2
+    via_stack(cell, width - 2.0, vcas_y - 1.0, width, vcas_y + 1.0, "met1", "met3")
+    label(cell, "vcas", "met3", width - 1.0, vcas_y)
+
+    # widen the drain straps and bridge them over the replica
+    d_top = top2 + 1.65
+    for device in (m2a, m2b):
+        strap = device["straps"]["high"]
+        box(cell, "met2", strap[0], strap[1], strap[2], d_top)
+    left_end = m2a["straps"]["high"][2]
+    right_start = m2b["straps"]["high"][0]
+    via_stack(cell, left_end - 1.7, top2 + 0.85, left_end, d_top, "met1", "met2")
+    via_stack(cell, right_start, top2 + 0.85, right_start + 1.7, d_top, "met1", "met2")
+    box(cell, "met1", left_end - 1.7, top2 + 0.85, right_start + 1.7, d_top)
+
+    # bring the drain up to the top edge
+    d_x0 = col(left_main + 3) - 0.13
+    via_stack(cell, d_x0, top2 + 0.85, left_end, d_top, "met2", "met3")
+    d_mid = (col(left_main + 8) + col(left_main + 13)) / 2
+    box(cell, "met3", d_mid - 1.5, top2 + 0.85, d_mid + 1.5, height)
+    label(cell, "d", "met3", d_mid, height - 1.0)
+    return cell
+
+
+# Pad clamp
+
+FINGER = 42.0
+ANODE = 3.2
+CATHODE = 0.4
+NTAP = 0.5
+PTAP = 1.0
+TRIGGER = (30.0, 4.0)
+PLATE = 30.0
+SCR_RAIL = 4.0
+SCR_PAD = 8.0
+# anode to n-tap, held well above the 0.27 um rule to keep pad-to-nw coupling down
+SCR_GAP = 0.6
+SCR_INSET = 0.4
+
+
+def well_finger(cell, x0, y0, length, width):
+    """P+ diode in its own n-well with an n-tap on the side away from y0 (pd2nw); returns the parts."""
+    anode = diode(cell, x0, y0, length, width, kind="p")
+    tap_y = y0 + width + 0.3
+    tap(cell, x0, tap_y, x0 + length, tap_y + NTAP, kind="n")
+    well = box(cell, "nwell", x0 - 0.2, y0 - 0.2, x0 + length + 0.2, tap_y + NTAP + 0.2)
+    return {"anode": anode, "tap": (x0, tap_y, x0 + length, tap_y + NTAP), "well": well}
+
+
+def scr_anode(cell, x0, y0, length, width):
+    """SCR anode finger as a pd2nw diode, with its metal held SCR_INSET inside the P+ edge.
+
+    The inset moves the metal's fringe field onto the anode itself, which took about 12 fF off the
+    extracted pad load that the shunt coil is tuned against.
+    """
+    box(cell, "diff", x0, y0, x0 + length, y0 + width)
+    box(cell, "diode", x0, y0, x0 + length, y0 + width)
+    box(cell, "psdm", x0 - 0.125, y0 - 0.125, x0 + length + 0.125, y0 + width + 0.125)
+    cuts(cell, "licon", x0, y0, x0 + length, y0 + width, margin=0.1)
+    box(cell, "li", x0, y0, x0 + length, y0 + width)
+    cuts(cell, "mcon", x0, y0 + SCR_INSET, x0 + length, y0 + width - SCR_INSET, margin=0.06)
+    box(cell, "met1", x0, y0 + SCR_INSET, x0 + length, y0 + width - SCR_INSET)
+    return (x0, y0, x0 + length, y0 + width)
+
+
+def ptap_ring(cell, x0, y0, x1, y1, width=PTAP):
+    """Substrate tap ring with li and met1 whose inside edge is (x0, y0, x1, y1)."""
+    for rx0, ry0, rx1, ry1 in [(x0 - width, y0 - width, x1 + width, y0), (x0 - width, y1, x1 + width, y1 + width),
+                               (x0 - width, y0, x0, y1), (x1, y0, x1 + width, y1)]:
+        tap(cell, rx0, ry0, rx1, ry1, kind="p")
+
+
+def draw_esd_scr(lib):
+    cell = lib.new_cell("esd_scr")
+
+    # draw the SCR fingers from the bottom up
+    # The cathode strip sits 0.45 um outside each well, because inside it would be a plain tap and
+    # extract as no junction.
+    ring_x0, ring_y0 = SCR_PAD + 0.6 + PTAP, SCR_RAIL - 0.5
+    x0 = ring_x0 + 0.7
+    x1 = x0 + FINGER
+    spine_x0, spine_x1 = x1 + 0.6, x1 + 2.8
+    ring_x1 = spine_x1 + 0.8
+    ring_right = ring_x1 + 2 * PTAP
+    well_y = ring_y0 + 0.5
+    anodes, nw_strips, ptaps = [], [], []
+    for k in range(4):
+        low_tap = well_y + 0.2
+        tap(cell, x0, low_tap, x1, low_tap + NTAP, kind="n")
+        anode_y = low_tap + NTAP + SCR_GAP
+        anodes.append(scr_anode(cell, x0, anode_y, FINGER, ANODE))
+        high_tap = anode_y + ANODE + SCR_GAP
+        tap(cell, x0, high_tap, x1, high_tap + NTAP, kind="n")
+        well_top = high_tap + NTAP + 0.2
+        box(cell, "nwell", x0 - 0.2, well_y, x1 + 0.2, well_top)
+        cathode_y = well_top + 0.45
+        diode(cell, x0, cathode_y, FINGER, CATHODE, kind="n")
+        nw_strips += [(low_tap, low_tap + NTAP), (high_tap, high_tap + NTAP), (cathode_y, cathode_y + CATHODE)]
+        ptap_y = cathode_y + CATHODE + 0.3
+        ptaps.append((ptap_y, ptap_y + PTAP))
+        well_y = ptap_y + PTAP + 0.5
+    ring_y1 = ptaps.pop()[0]
+    rail_top = ring_y1 + PTAP
+
+    # tap the substrate around the SCR, keeping li and met1 out from under the pad bars
+    for side in [(ring_x0 - PTAP, ring_y0 - PTAP, ring_right, ring_y0), (ring_x0 - PTAP, ring_y1, ring_right, rail_top),
+                 (ring_x1, ring_y0, ring_right, ring_y1)]:
+        tap(cell, *side, kind="p")
+    box(cell, "tap", ring_x0 - PTAP, ring_y0, ring_x0, ring_y1)
+    box(cell, "psdm", ring_x0 - PTAP - 0.125, ring_y0, ring_x0 + 0.125, ring_y1)
+    edges = [ring_y0] + [y for a in anodes for y in (a[1] - 0.4, a[3] + 0.4)] + [ring_y1]
+    for low, high in zip(edges[::2], edges[1::2]):
+        tap(cell, ring_x0 - PTAP, low, ring_x0, high, kind="p")
+    for low, high in ptaps:
+        tap(cell, ring_x0, low, ring_x1, high, kind="p")
+        via_stack(cell, ring_x0, low, spine_x0 - 0.3, high, "met1", "met2")
+
+    # take the anodes up to met3 and out to the pad pin
+    for a in anodes:
+        via_stack(cell, a[0], a[1] + SCR_INSET, a[2], a[3] - SCR_INSET, "met1", "met3")
+        box(cell, "met3", 0, a[1] + SCR_INSET, a[2], a[3] - SCR_INSET)
+    pad = box(cell, "met3", 0, anodes[0][1], SCR_PAD, anodes[-1][3])
+    label(cell, "pad", "met3", 0.5, (pad[1] + pad[3]) / 2)
+
+    # join the n-taps and cathode strips on the nw spine
+    top = max(rail_top + 0.4, SCR_RAIL + 0.2 + PLATE + 0.2 + 0.5) + 2.2
+    for low, high in nw_strips:
+        box(cell, "met1", x1, low, spine_x1, high)
+        cuts(cell, "via", spine_x0, low, spine_x1, high, margin=0.085)
+    box(cell, "met2", spine_x0, nw_strips[0][0], spine_x1, top)
+    pin = box(cell, "met3", spine_x0, rail_top + 0.4, spine_x1, top)
+    cuts(cell, "via2", *pin, margin=0.085)
+    label(cell, "nw", "met3", (pin[0] + pin[2]) / 2, top - 0.5)
+
+    # tie the ring to the vss rail and spine
+    via_stack(cell, ring_x0 - PTAP, ring_y0 - PTAP, ring_right, ring_y0, "met1", "met3")
+    via_stack(cell, ring_x1, ring_y0, ring_right, rail_top, "met1", "met3")
+    plate_x = ring_right + 2.0
+    width = plate_x + 3 * PLATE + 2 * 1.0 + 1.0
+    box(cell, "met3", ring_x1, 0, plate_x, rail_top)
+    box(cell, "met3", 0, 0, width, SCR_RAIL)
+    label(cell, "vss", "met3", width / 2, SCR_RAIL / 2)
+
+    # stack the trigger wells under the well capacitor
+    tx = plate_x + 2.3
+    ty = ring_y0 + 0.5 + 0.2
+    length, height = TRIGGER
+    triggers = []
+    for k in range(3):
+        triggers.append(well_finger(cell, tx, ty, length, height))
+        well = triggers[-1]["well"]
+        if k < 2:
+            tap(cell, tx - 0.7, well[3] + 0.5, tx + length + 0.7, well[3] + 0.5 + PTAP, kind="p")
+        ty = well[3] + 1.0 + PTAP + 0.2
+    ring_top = triggers[-1]["well"][3] + 0.5
+    ptap_ring(cell, tx - 0.7, ring_y0, tx + length + 0.7, ring_top)
+    via_stack(cell, tx - 0.7 - PTAP, ring_y0 - PTAP, tx + length + 0.7 + PTAP, ring_y0, "met1", "met3")
+
+    # chain nw through the three triggers to vss
+    first = triggers[0]["anode"]
+    drop = plate_x - 1.6
+    box(cell, "met2", spine_x0, rail_top + 0.4, drop + 1.0, rail_top + 1.4)
+    box(cell, "met2", drop, first[1] + 0.3, drop + 1.0, rail_top + 1.4)
+    box(cell, "met2", drop, first[1] + 0.3, first[0] + 5.0, first[3] - 0.3)
+    cuts(cell, "via", first[0], first[1] + 0.3, first[0] + 5.0, first[3] - 0.3, margin=0.085)
+    for k, side in [(0, length - 5.0), (1, 0.0)]:
+        ntap, anode = triggers[k]["tap"], triggers[k + 1]["anode"]
+        box(cell, "met2", tx + side, ntap[1], tx + side + 5.0, anode[3])
+        cuts(cell, "via", tx + side, ntap[1], tx + side + 5.0, ntap[3], margin=0.085)
+        cuts(cell, "via", tx + side, anode[1], tx + side + 5.0, anode[3], margin=0.085)
+    last = triggers[2]["tap"]
+    box(cell, "met1", tx + 10.0, last[1], tx + 20.0, ring_top + PTAP)
+
+    # place the well capacitor on the vss rail and join its top plates to nw on met4
+    for k in range(3):
+        mx = plate_x + 0.2 + k * (PLATE + 1.0)
+        c = mim(cell, mx, SCR_RAIL + 0.2, PLATE, PLATE)
+        box(cell, "met4", c["top"][0], c["top"][3], c["top"][2], top)
+        if k:
+            box(cell, "met3", mx - 1.0, SCR_RAIL, mx, c["bottom"][3])
+    box(cell, "met4", pin[0], top - 2.0, width - 1.0, top)
+    cuts(cell, "via3", pin[0], top - 2.0, pin[2], top, margin=0.09)
+
+    box(cell, "boundary", 0, 0, width, top)
+    return cell
+
+
+# Supply clamp
+
+CLAMP_WIDTH = 56.0
+CLAMP_HEIGHT = 98.0
+CLAMP_RAIL = 6.0
+
+
+def tap_contacts(cell, x0, y0, x1, y1):
+    """Mcons, met1 and via1 over one side of an li tap ring, up to met2."""
+    cuts(cell, "mcon", x0, y0, x1, y1, margin=0.085)
+    box(cell, "met1", x0, y0, x1, y1)
+    cuts(cell, "via", x0, y0, x1, y1, margin=0.085)
+
+
+def inverter(cell, x0, n_bottom, p_top, n_size, p_size):
+    """Nfet below a pfet, sizes (w, l, nf); output riser on met2 at the left, input on met1 at the right.
+
+    Both sources strap away from the gap (nfet even columns below, pfet odd columns above),
+    so the drains face each other.
+    """
+    wn, ln, nfn = n_size
+    wp, lp, nfp = p_size
+    n = mos(cell, x0, n_bottom, wn, ln, nfn, kind="n", gates="top")
+    p = mos(cell, x0, p_top - wp, wp, lp, nfp, kind="p", gates="bottom")
+    right = max(n["x1"], p["x1"])
+
+    # join the drains on met2
+    out = (x0 - 0.8, x0 - 0.4)
+    n_strap, p_strap = n["straps"]["high"], p["straps"]["low"]
+    box(cell, "met2", out[0], n_strap[1], n_strap[2], n_strap[3])
+    box(cell, "met2", out[0], p_strap[1], p_strap[2], p_strap[3])
+    box(cell, "met2", out[0], n_strap[1], out[1], p_strap[3])
+
+    # join the gates on met1
+    gate = (right + 0.3, right + 0.8)
+    n_bar, p_bar = n["gate"]["top"], p["gate"]["bottom"]
+    box(cell, "met1", n_bar[2], n_bar[1], gate[1], n_bar[3])
+    box(cell, "met1", p_bar[2], p_bar[1], gate[1], p_bar[3])
+    box(cell, "met1", gate[0], n_bar[1], gate[1], p_bar[3])
+    return {"n": n, "p": p, "out": out, "gate": gate, "right": right}
+
+
+def draw_rail_clamp(lib):
+    cell = lib.new_cell("rail_clamp")
+
+    # draw the clamp fingers in a p guard ring
+    clamp_x, clamp_y = 2.94, 8.0
+    clamp = mos(cell, clamp_x, clamp_y, 25.0, 0.18, 96, kind="n", gates="top")
+    clamp_x1, clamp_top = clamp["x1"], clamp["y1"]
+    guard = ring(cell, clamp_x - 0.6, clamp_y - 0.6, clamp_x1 + 0.6, clamp_top + 0.9, kind="p", width=0.6)
+    tap_contacts(cell, guard[0], guard[1], guard[2], clamp_y - 0.6)
+
+    # strap the sources to the vss rail
+    box(cell, "met2", 0, 0, CLAMP_WIDTH, clamp_y - 0.3)
+    box(cell, "met3", 0, 0, CLAMP_WIDTH, CLAMP_RAIL)
+    cuts(cell, "via2", 0, 0, CLAMP_WIDTH, CLAMP_RAIL, margin=0.2)
+    label(cell, "vss", "met3", CLAMP_WIDTH / 2, CLAMP_RAIL / 2)
+
+    # strap the drains to the vdd rail through a riser on the left
+    # The drain met3 stops 0.5 um short of its met2, so the MIM plates above clear it by the
+    # 1.34 um that capm.11 asks of unrelated met3.
+    drain_top = clamp_top + 5.5
+    box(cell, "met2", 0, clamp_top + 0.85, clamp_x1, drain_top)
+    box(cell, "met3", 0, clamp_top + 1.5, clamp_x1, drain_top - 0.5)
+    cuts(cell, "via2", 0, clamp_top + 1.5, clamp_x1, drain_top - 0.5, margin=0.2)
+    box(cell, "met3", 0, clamp_top + 1.5, 5.5, CLAMP_HEIGHT)
+    box(cell, "met3", 0, CLAMP_HEIGHT - CLAMP_RAIL, CLAMP_WIDTH, CLAMP_HEIGHT)
+    label(cell, "vdd", "met3", CLAMP_WIDTH / 2, CLAMP_HEIGHT - CLAMP_RAIL / 2)
+
+    # chain the trigger resistors
+    res_y = clamp_top + 4.8
+    heads = [res_high_po(cell, x, res_y, 0.35, 50.0) for x in (6.5, 9.0, 11.5)]
+    cuts(cell, "via", *heads[0][0], margin=0.085)
+    box(cell, "met1", heads[0][1][0], heads[0][1][3] - 0.55, heads[1][1][2], heads[0][1][3])
+    box(cell, "met1", heads[1][0][0], heads[1][0][1], heads[2][0][2], heads[1][0][1] + 0.55)
+    sense_head = heads[2][1]
+    via_stack(cell, sense_head[0] - 0.25, sense_head[1], sense_head[2] + 0.25, sense_head[3], "met1", "met4")
+
+    # add the logic vss strip and its tap row
+    logic_y = 41.2
+    box(cell, "met2", 14.0, 39.0, CLAMP_WIDTH, 40.6)
+    box(cell, "met2", 54.0, 0, CLAMP_WIDTH - 0.2, CLAMP_HEIGHT - CLAMP_RAIL)
+    tap(cell, 15.5, 39.2, 25.5, 39.9, kind="p")
+    cuts(cell, "via", 15.5, 39.2, 25.5, 39.9, margin=0.085)
+
+    # place the inverters, driver on the left
+    p_top = 88.5
+    driver = inverter(cell, 15.5, logic_y, p_top, (10.0, 0.15, 2), (20.0, 0.18, 4))
+    second = inverter(cell, driver["right"] + 2.5, logic_y, p_top, (8.0, 0.15, 1), (8.0, 0.15, 1))
+    first = inverter(cell, second["right"] + 2.5, logic_y, p_top, (4.0, 0.15, 1), (1.0, 0.5, 1))
+
+    # link the stages on met1
+    for source, target in [(first, second), (second, driver)]:
+        box(cell, "met1", target["gate"][0], 59.8, source["out"][1], 60.2)
+        cuts(cell, "via", source["out"][0], 59.8, source["out"][1], 60.2)
+
+    # drop the driver output to the clamp gate bar
+    out = driver["out"]
+    strap = driver["n"]["straps"]["high"]
+    box(cell, "met1", out[0], clamp["gate"]["top"][1], out[1], strap[3])
+    cuts(cell, "via", out[0], strap[1], out[1], strap[3])
+
+    # tie the pfet n-well ring to vdd
+    well = ring(cell, driver["out"][0] - 0.5, p_top - 20.0 - 0.9, first["gate"][1] + 1.0, p_top + 1.0,
+                kind="n", width=0.6)
+    tap_contacts(cell, well[0], p_top + 1.0, well[2], well[3])
+    box(cell, "met2", well[0], p_top + 0.3, well[2], CLAMP_HEIGHT - CLAMP_RAIL + 1.8)
+    cuts(cell, "via2", well[0], CLAMP_HEIGHT - CLAMP_RAIL, well[2], CLAMP_HEIGHT - CLAMP_RAIL + 1.8, margin=0.2)
+
+    # stack the trigger capacitors, bottom plates on vss
+    caps = [mim(cell, 27.8, 39.5, 25.0, 25.0), mim(cell, 27.8, 65.5, 25.0, 25.0)]
+    box(cell, "met3", 27.6, caps[0]["bottom"][3], 53.0, caps[1]["bottom"][1])
+    box(cell, "met4", 28.0, caps[0]["top"][3] - 0.5, 52.6, caps[1]["top"][1] + 0.5)
+    box(cell, "met3", 52.9, caps[0]["bottom"][1], CLAMP_WIDTH - 0.2, caps[1]["bottom"][3])
+    cuts(cell, "via2", 54.0, caps[0]["bottom"][1], CLAMP_WIDTH - 0.2, caps[1]["bottom"][3], margin=0.2)
+
+    # route sense on met4 to the plates and the first inverter
+    box(cell, "met4", sense_head[0] - 0.25, sense_head[1], 28.5, sense_head[3])
+    gate = first["gate"]
+    via_stack(cell, gate[0], 62.0, gate[0] + 1.0, 63.0, "met1", "met4")
+    box(cell, "met4", gate[0], 62.0, 28.5, 63.0)
+
+    # mark the outline
+    box(cell, "boundary", 0, 0, CLAMP_WIDTH, CLAMP_HEIGHT)
+    return cell
 
 
 # Bias and enable block
@@ -405,7 +850,10 @@ def main():
     args = parser.parse_args()
     os.makedirs(args.out, exist_ok=True)
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
-    drawers = {"scratch": draw_scratch, "lna_bias": draw_lna_bias}
+    drawers = {
+        "scratch": draw_scratch, "lna_core": draw_lna_core, "esd_scr": draw_esd_scr,
+        "rail_clamp": draw_rail_clamp, "lna_bias": draw_lna_bias,
+    }
     if args.cell not in drawers:
         sys.exit(f"error: no drawing for cell {args.cell}")
     top = drawers[args.cell](lib)
