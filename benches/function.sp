@@ -36,27 +36,35 @@ vsense irefsrc iref 0
 .save v(vsrc) v(xmix.gp) v(en) v(vdd) v(iref) v(xdut.xdie.xclamp.gate) i(vsense)
 
 .control
-* correct the kit diodes of esd_scr
+* correct the kit junctions of esd_scr
 * The kit's picohm series resistance in these junctions stalls the supply ramp at fast_cold. Each is set to
 * the kit's 600 or 981 ohm um2, and the sidewall capacitance is folded into the bottom junction's, as in the
-* human-body-model bench. C_scr at 0 V is unchanged.
-set diodes = ( xanode xcathode xtrig1 xtrig2 xtrig3 )
-set kinds = ( pd2nw pw2nd pd2nw pd2nw pd2nw )
-set models = ( pdiode ndiode pdiode pdiode pdiode )
-set series = ( 600 981 600 600 600 )
-foreach diode 1 2 3 4 5
-  set model = @xdut.xdie.xesd.$diodes[$diode]:$models[$diode]
-  set device = @d.xdut.xdie.xesd.$diodes[$diode].dsky130_fd_pr__diode_$kinds[$diode]_05v5
+* human-body-model bench. C_scr at 0 V is unchanged. The junctions are found by their model under the die,
+* because extraction renumbers every device, and the list must hold as many as the netlist.
+listing e > listing.txt
+set junction_models = ( `python3 $ROOT/lna/junctions.py listing.txt cells.spice --scope .xdie. --print models` )
+set junction_devices = ( `python3 $ROOT/lna/junctions.py listing.txt cells.spice --scope .xdie. --print devices` )
+set junction_series = ( `python3 $ROOT/lna/junctions.py listing.txt cells.spice --scope .xdie. --print series` )
+set junction_indices = ( `python3 $ROOT/lna/junctions.py listing.txt cells.spice --scope .xdie. --print indices` )
+set junction_count = `python3 $ROOT/lna/junctions.py listing.txt cells.spice --scope .xdie. --print count`
+if $junction_count eq 0
+  echo "ERROR: no kit junction of esd_scr was found under the die"
+  quit 1
+end
+echo "correcting $junction_count kit junctions"
+foreach junction $junction_indices
+  set model = @$junction_models[$junction]
+  set device = @$junction_devices[$junction]
   let cj_old = -1
   let rs_now = -1
   let cj_old = {$model}[cj]
   let cj_new = cj_old + {$model}[cjsw]*{$device}[pj]/{$device}[area]
   altermod {$model}[cj] = $&cj_new
   altermod {$model}[cjsw] = 0
-  altermod {$model}[rs] = $series[$diode]
+  altermod {$model}[rs] = $junction_series[$junction]
   let rs_now = {$model}[rs]
-  if cj_old le 0 | rs_now ne $series[$diode]
-    echo "ERROR: kit diode $diodes[$diode] of esd_scr was not found or not corrected"
+  if cj_old le 0 | rs_now ne $junction_series[$junction]
+    echo "ERROR: kit junction $junction_devices[$junction] was not corrected"
     quit 1
   end
 end

@@ -38,15 +38,23 @@ set signs = ( 1 -1 1 -1 )
 set rises = ( 2 10 )
 set coils = ( 1.413e-6 8.904e-6 )
 
-* kit diodes of esd_scr
+* kit junctions of esd_scr
 * The kit writes these junctions' series resistance as 600e-12 and 981e-12 ohm per square micron, so each has
 * picohms, and the PS run at a 10 ns rise stops with a time step too small. Each run sets 600 and 981 ohm um2
 * instead and folds the sidewall capacitance into the bottom junction's, without which the NS run at tt stalls.
-* C_scr at 0 V is unchanged.
-set diodes = ( xanode xcathode xtrig1 xtrig2 xtrig3 )
-set kinds = ( pd2nw pw2nd pd2nw pd2nw pd2nw )
-set models = ( pdiode ndiode pdiode pdiode pdiode )
-set series = ( 600 981 600 600 600 )
+* C_scr at 0 V is unchanged. The junctions are found by their model under the die, because extraction renumbers
+* every device, and the list must hold as many as the netlist.
+listing e > listing.txt
+set junction_models = ( `python3 $ROOT/lna/junctions.py listing.txt cells.spice --scope .xdie. --print models` )
+set junction_devices = ( `python3 $ROOT/lna/junctions.py listing.txt cells.spice --scope .xdie. --print devices` )
+set junction_series = ( `python3 $ROOT/lna/junctions.py listing.txt cells.spice --scope .xdie. --print series` )
+set junction_indices = ( `python3 $ROOT/lna/junctions.py listing.txt cells.spice --scope .xdie. --print indices` )
+set junction_count = `python3 $ROOT/lna/junctions.py listing.txt cells.spice --scope .xdie. --print count`
+if $junction_count eq 0
+  echo "ERROR: no kit junction of esd_scr was found under the die"
+  quit 1
+end
+echo "correcting $junction_count kit junctions"
 
 foreach index 1 2 3 4
   set mode = $modes[$index]
@@ -70,10 +78,10 @@ foreach index 1 2 3 4
     alterparam lhbm = $coils[$step]
     reset
 
-    * correct the kit diodes and check that each one took
-    foreach diode 1 2 3 4 5
-      set model = @xdut.xdie.xesd.$diodes[$diode]:$models[$diode]
-      set device = @d.xdut.xdie.xesd.$diodes[$diode].dsky130_fd_pr__diode_$kinds[$diode]_05v5
+    * correct the kit junctions and check that each one took
+    foreach junction $junction_indices
+      set model = @$junction_models[$junction]
+      set device = @$junction_devices[$junction]
       let cj_old = -1
       let rs_now = -1
       let cjsw_now = -1
@@ -81,11 +89,11 @@ foreach index 1 2 3 4
       let cj_new = cj_old + {$model}[cjsw]*{$device}[pj]/{$device}[area]
       altermod {$model}[cj] = $&cj_new
       altermod {$model}[cjsw] = 0
-      altermod {$model}[rs] = $series[$diode]
+      altermod {$model}[rs] = $junction_series[$junction]
       let rs_now = {$model}[rs]
       let cjsw_now = {$model}[cjsw]
-      if cj_old le 0 | rs_now ne $series[$diode] | cjsw_now ne 0
-        echo "ERROR: kit diode $diodes[$diode] of esd_scr was not found or not corrected"
+      if cj_old le 0 | rs_now ne $junction_series[$junction] | cjsw_now ne 0
+        echo "ERROR: kit junction $junction_devices[$junction] was not corrected"
         set mode_ok = 0
       end
     end
