@@ -784,6 +784,50 @@ def draw_lna_bias(lib):
     return cell
 
 
+# Assembled core
+
+SCR_X, CORE_X, BIAS_X, CLAMP_X = 0.0, 156.0, 199.0, 267.0
+
+
+def draw_lna_die(lib):
+    cell = lib.new_cell("lna_die")
+    blocks = [
+        (draw_esd_scr(lib), SCR_X), (draw_lna_core(lib), CORE_X),
+        (draw_lna_bias(lib), BIAS_X), (draw_rail_clamp(lib), CLAMP_X),
+    ]
+    for block, x in blocks:
+        cell.add(gdstk.Reference(block, (x, 0)))
+    right = CLAMP_X + CLAMP_WIDTH
+
+    # vss rail under the row, joining every block's bottom strip
+    box(cell, "met3", SCR_X, -16.0, right, 4.0)
+
+    # vdd rail over the bias block and the supply clamp
+    box(cell, "met3", BIAS_X, CLAMP_HEIGHT, right, CLAMP_HEIGHT + 10.0)
+    box(cell, "met3", BIAS_X, BIAS_HEIGHT, BIAS_X + BIAS_WIDTH, CLAMP_HEIGHT)
+
+    # vcas from the stack to its bypass, beside the vbias pin
+    core_right = CORE_X + 39.41
+    box(cell, "met3", core_right, 20.025, core_right + 1.6, 22.025)
+    box(cell, "met3", core_right + 1.6, 20.025, BIAS_X, 25.0)
+
+    # vbias up to its bypass on met4
+    box(cell, "met3", core_right, 22.65, core_right + 1.1, 24.65)
+    via_stack(cell, core_right + 0.1, 22.65, core_right + 1.1, 24.65, "met3", "met4")
+    box(cell, "met4", core_right + 0.1, 22.65, core_right + 1.1, 63.0)
+    box(cell, "met4", core_right + 0.1, 60.0, BIAS_X + 2.0, 63.0)
+
+    # ports
+    for name, x, y in [
+        ("pad", 0.5, 19.575), ("nw", 54.0, 39.4), ("g", CORE_X + 3.425, 24.15), ("s", CORE_X + 35.56, 24.15),
+        ("d", CORE_X + 9.665, 24.15), ("vbias", core_right - 1.0, 23.65), ("iref", BIAS_X + 63.0, 35.5),
+        ("en", BIAS_X + 63.0, 19.5), ("vdd", right - 10.0, CLAMP_HEIGHT + 5.0), ("vss", right - 10.0, -8.0),
+    ]:
+        label(cell, name, "met3", x, y)
+    box(cell, "boundary", SCR_X, -16.0, right, CLAMP_HEIGHT + 10.0)
+    return cell
+
+
 # Scratch cell of one device of each kind, for settling recognition and naming
 
 
@@ -852,7 +896,7 @@ def main():
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
     drawers = {
         "scratch": draw_scratch, "lna_core": draw_lna_core, "esd_scr": draw_esd_scr,
-        "rail_clamp": draw_rail_clamp, "lna_bias": draw_lna_bias,
+        "rail_clamp": draw_rail_clamp, "lna_bias": draw_lna_bias, "lna_die": draw_lna_die,
     }
     if args.cell not in drawers:
         sys.exit(f"error: no drawing for cell {args.cell}")
