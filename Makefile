@@ -11,7 +11,7 @@ CORNER ?= tt
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export MPLCONFIGDIR := $(abspath build/matplotlib)
 
-.PHONY: all venv tables pytest sim hbm pending signoff test clean
+.PHONY: all venv gds extract tables pytest sim hbm pending signoff test clean
 
 all: test
 
@@ -24,6 +24,16 @@ $(VENV)/.done: requirements.txt
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
 	touch $@
 
+# layout of the drawn core and its blocks
+gds: venv
+	$(PYTHON) layout/lna_die.py --out build/gds
+
+# extraction of the drawn core, with each transistor's parallel fingers merged into one instance
+# so that the long transients stay within their time
+extract: gds
+	signoff extract signoff/core.toml lna_die
+	$(PYTHON) -m lna.fingers build/extracted/lna_die.spice --out build/extracted/lna_die.merged.spice
+
 # gm/ID and fT tables
 tables: venv
 	$(PYTHON) scripts/make_tables.py --out build/tables
@@ -33,14 +43,14 @@ pytest: venv
 	$(PYTHON) -m pytest -q tests
 
 # every bench at one corner, for a quick look while designing
-sim: venv
+sim: venv extract
 	@for bench in $(BENCHES); do \
 		echo "== $$bench at $(CORNER)"; \
 		signoff sim signoff/lna.toml $$bench --corner $(CORNER) --samples 0 || exit 1; \
 	done
 
 # human-body-model bench at every corner, for a look at the discharges while designing
-hbm: venv
+hbm: venv extract
 	@for corner in $(CORNERS); do \
 		echo "== hbm at $$corner"; \
 		signoff sim signoff/lna.toml hbm --corner $$corner --out build/signoff/hbm_$$corner || exit 1; \
@@ -53,13 +63,13 @@ pending:
 	@sed 's/^/  /' signoff/pending
 
 # sign-off of every configuration
-signoff: venv
+signoff: venv extract
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
 
-test: tables pytest pending signoff
+test: tables pytest extract pending signoff
 
 clean:
 	rm -rf build

@@ -23,7 +23,7 @@ op
 let iref_v = v(iref)
 let iref_ua = i(vsense)*1e6
 let vcas_v = v(xdut.xdie.vcas)
-let vds_m1_v = v(xdut.xdie.xcore.x)
+let vds_m1_v = v(xdut.xdie.xcore_x)
 let idd_ma = -i(vdd)*1e3
 let vdd_v = v(vdd)
 

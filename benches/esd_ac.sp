@@ -1,11 +1,10 @@
-esd_scr pad capacitance and shunt coil
+lna_die pad capacitance and shunt coil
 .option num_threads=1
 .include cells/lna_top.spice
 
-* clamp alone at 0 V
-* The well to substrate load is the same estimate that lna_die carries on nw
-xscr pad nw 0 esd_scr
-cwell nw 0 173f
+* unpowered core, pad at 0 V
+* Every other pin is grounded and nw is open, as in use
+xdie pad 0 0 0 0 0 0 nw 0 0 lna_die
 vpad pad 0 dc 0 ac 1
 
 * unpowered top level, for the value of its shunt coil

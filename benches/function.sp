@@ -33,7 +33,7 @@ xmix rfout vddm mixer_load
 xiref irefsrc vsupi iref_source
 vsense irefsrc iref 0
 
-.save v(vsrc) v(xmix.gp) v(en) v(vdd) v(iref) v(xdut.xdie.xclamp.gate) i(vsense)
+.save v(vsrc) v(xmix.gp) v(en) v(vdd) v(iref) v(xdut.xdie.xclamp_gate) i(vsense)
 
 .control
 * correct the kit junctions of esd_scr
@@ -74,7 +74,7 @@ tran 20p $&tstop 0 0.2n
 
 * clamp gate during the ramp
 let clamp_gate_peak_v = -1
-meas tran clamp_gate_peak_v max v(xdut.xdie.xclamp.gate) from=0 to=$&tramp
+meas tran clamp_gate_peak_v max v(xdut.xdie.xclamp_gate) from=0 to=$&tramp
 if clamp_gate_peak_v lt -0.5
   echo "ERROR: clamp gate measure did not complete"
   quit 1

@@ -1,18 +1,13 @@
 * lna top level without pad protection
 .subckt lna_top_noesd rfin rfout vdd vss en iref
 
-* amplifier, bias and supply clamp
-* The blocks of lna_die without esd_scr, with the same estimated wire loads
-xcore g s rfout vcas vbias vss lna_core
-xbias iref en vbias vcas vdd vss lna_bias
-xclamp vdd vss rail_clamp
-cw_cas vcas vss 5f
-cw_bias vbias vss 5f
+* core with its pad pin on vss
+* The same lna_die as lna_top, so both carry one extraction and differ only by the protection
+xdie vss g s rfout vbias iref en nw vdd vss lna_die
 
 * input network
-* Lg of 7.7 nH puts the S11 minimum at 2.52 GHz at tt, where lna_top's 7.8 nH puts its own,
-* so both netlists are tuned by one rule. lna_top sits above 2.44 GHz on purpose, because a
-* smaller Lg lowers the noise figure while S11 keeps a wide margin.
+* Lg of 7.7 nH puts the S11 minimum at 2.45 GHz at tt, where lna_top's 7.8 nH puts its own,
+* so both netlists are tuned by one rule
 xlg rfin a coil l=7.7
 xpass a g s vbias rfout vdd vss lna_passives
 xls s vss coil l=0.67
