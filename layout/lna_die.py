@@ -786,45 +786,58 @@ def draw_lna_bias(lib):
 
 # Assembled core
 
-SCR_X, CORE_X, BIAS_X, CLAMP_X = 0.0, 156.0, 199.0, 267.0
+
+def pin(cell, name):
+    """Rectangle of the met3 shape under a block's port label."""
+    for text in cell.labels:
+        if text.text == name and (text.layer, text.texttype) == TEXT["met3"]:
+            for polygon in cell.polygons:
+                if (polygon.layer, polygon.datatype) == LAYER["met3"] and polygon.contain(text.origin):
+                    (x0, y0), (x1, y1) = polygon.bounding_box()
+                    return x0, y0, x1, y1
+    raise ValueError(f"{cell.name} has no met3 pin {name}")
 
 
 def draw_lna_die(lib):
     cell = lib.new_cell("lna_die")
-    blocks = [
-        (draw_esd_scr(lib), SCR_X), (draw_lna_core(lib), CORE_X),
-        (draw_lna_bias(lib), BIAS_X), (draw_rail_clamp(lib), CLAMP_X),
-    ]
-    for block, x in blocks:
+    scr, core, bias, clamp = draw_esd_scr(lib), draw_lna_core(lib), draw_lna_bias(lib), draw_rail_clamp(lib)
+
+    # row of blocks, bottoms aligned on the vss strips
+    core_x = scr.bounding_box()[1][0] + 3.1
+    core_right = core_x + core.bounding_box()[1][0]
+    bias_x = core_right + 3.6
+    clamp_x = bias_x + BIAS_WIDTH + 4.0
+    right = clamp_x + CLAMP_WIDTH
+    for block, x in [(scr, 0.0), (core, core_x), (bias, bias_x), (clamp, clamp_x)]:
         cell.add(gdstk.Reference(block, (x, 0)))
-    right = CLAMP_X + CLAMP_WIDTH
 
     # vss rail under the row, joining every block's bottom strip
-    box(cell, "met3", SCR_X, -16.0, right, 4.0)
+    box(cell, "met3", 0.0, -16.0, right, 4.0)
 
     # vdd rail over the bias block and the supply clamp
-    box(cell, "met3", BIAS_X, CLAMP_HEIGHT, right, CLAMP_HEIGHT + 10.0)
-    box(cell, "met3", BIAS_X, BIAS_HEIGHT, BIAS_X + BIAS_WIDTH, CLAMP_HEIGHT)
+    box(cell, "met3", bias_x, CLAMP_HEIGHT, right, CLAMP_HEIGHT + 10.0)
+    box(cell, "met3", bias_x, BIAS_HEIGHT, bias_x + BIAS_WIDTH, CLAMP_HEIGHT)
 
     # vcas from the stack to its bypass, beside the vbias pin
-    core_right = CORE_X + 39.41
-    box(cell, "met3", core_right, 20.025, core_right + 1.6, 22.025)
-    box(cell, "met3", core_right + 1.6, 20.025, BIAS_X, 25.0)
+    core_vcas, bias_vcas = pin(core, "vcas"), pin(bias, "vcas")
+    box(cell, "met3", core_right, core_vcas[1], core_right + 1.6, core_vcas[3])
+    box(cell, "met3", core_right + 1.6, min(core_vcas[1], bias_vcas[1]), bias_x, max(core_vcas[3], bias_vcas[3]))
 
     # vbias up to its bypass on met4
-    box(cell, "met3", core_right, 22.65, core_right + 1.1, 24.65)
-    via_stack(cell, core_right + 0.1, 22.65, core_right + 1.1, 24.65, "met3", "met4")
-    box(cell, "met4", core_right + 0.1, 22.65, core_right + 1.1, 63.0)
-    box(cell, "met4", core_right + 0.1, 60.0, BIAS_X + 2.0, 63.0)
+    core_vbias, bias_vbias = pin(core, "vbias"), pin(bias, "vbias")
+    box(cell, "met3", core_right, core_vbias[1], core_right + 1.1, core_vbias[3])
+    via_stack(cell, core_right + 0.1, core_vbias[1], core_right + 1.1, core_vbias[3], "met3", "met4")
+    box(cell, "met4", core_right + 0.1, core_vbias[1], core_right + 1.1, bias_vbias[3])
+    box(cell, "met4", core_right + 0.1, bias_vbias[1], bias_x + bias_vbias[2], bias_vbias[3])
 
     # ports
-    for name, x, y in [
-        ("pad", 0.5, 19.575), ("nw", 54.0, 39.4), ("g", CORE_X + 3.425, 24.15), ("s", CORE_X + 35.56, 24.15),
-        ("d", CORE_X + 9.665, 24.15), ("vbias", core_right - 1.0, 23.65), ("iref", BIAS_X + 63.0, 35.5),
-        ("en", BIAS_X + 63.0, 19.5), ("vdd", right - 10.0, CLAMP_HEIGHT + 5.0), ("vss", right - 10.0, -8.0),
-    ]:
-        label(cell, name, "met3", x, y)
-    box(cell, "boundary", SCR_X, -16.0, right, CLAMP_HEIGHT + 10.0)
+    for name, block, x in [("pad", scr, 0.0), ("nw", scr, 0.0), ("g", core, core_x), ("s", core, core_x),
+                           ("d", core, core_x), ("vbias", core, core_x), ("iref", bias, bias_x), ("en", bias, bias_x)]:
+        x0, y0, x1, y1 = pin(block, name)
+        label(cell, name, "met3", x + (x0 + x1) / 2, (y0 + y1) / 2)
+    label(cell, "vdd", "met3", right - 10.0, CLAMP_HEIGHT + 5.0)
+    label(cell, "vss", "met3", right - 10.0, -8.0)
+    box(cell, "boundary", 0.0, -16.0, right, CLAMP_HEIGHT + 10.0)
     return cell
 
 
@@ -890,20 +903,24 @@ def draw_scratch(lib):
 def main():
     parser = argparse.ArgumentParser(description="draw the lna_die layout")
     parser.add_argument("--out", default="build/gds")
-    parser.add_argument("--cell", default="lna_die")
+    parser.add_argument("cells", nargs="*", default=["lna_die", "esd_scr", "lna_core", "lna_bias", "rail_clamp"])
     args = parser.parse_args()
     os.makedirs(args.out, exist_ok=True)
-    lib = gdstk.Library(unit=1e-6, precision=1e-9)
     drawers = {
         "scratch": draw_scratch, "lna_core": draw_lna_core, "esd_scr": draw_esd_scr,
         "rail_clamp": draw_rail_clamp, "lna_bias": draw_lna_bias, "lna_die": draw_lna_die,
     }
-    if args.cell not in drawers:
-        sys.exit(f"error: no drawing for cell {args.cell}")
-    top = drawers[args.cell](lib)
-    path = os.path.join(args.out, f"{args.cell}.gds")
-    lib.write_gds(path)
-    print(f"wrote {path} ({top.name})")
+
+    # one library a cell, each with the subcells it places
+    for name in args.cells:
+        if name not in drawers:
+            sys.exit(f"error: no drawing for cell {name}")
+        lib = gdstk.Library(unit=1e-6, precision=1e-9)
+        top = drawers[name](lib)
+        path = os.path.join(args.out, f"{name}.gds")
+        lib.write_gds(path)
+        width, height = (top.bounding_box()[1][i] - top.bounding_box()[0][i] for i in range(2))
+        print(f"wrote {path} ({width:.2f} um by {height:.2f} um)")
 
 
 if __name__ == "__main__":
