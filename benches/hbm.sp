@@ -1,6 +1,7 @@
 human-body-model discharge
 * At the default reltol the PD discharge stalls at fast_cold. At 3e-3 the peaks at tt move by less than 0.2 %.
-.option num_threads=1 reltol=3e-3
+* On the extracted core the PD run at fast_cold stalls with trapezoidal integration too, so the bench uses gear.
+.option num_threads=1 reltol=3e-3 method=gear
 .include cells/lna_top.spice
 .include benches/hbm_scr_model.spice
 
