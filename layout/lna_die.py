@@ -425,6 +425,20 @@ def scr_anode(cell, x0, y0, length, width):
     return (x0, y0, x0 + length, y0 + width)
 
 
+def scr_emitter(cell, x0, y0, length, width):
+    """SCR cathode, an N+ strip in the substrate on vss beside the P-tap.
+
+    Without it the only N+ outside the wells is the nw strip, which leaves a diode-triggered PNP with no
+    NPN emitter, so the structure could not latch. It carries no diode marker and extracts as wiring.
+    """
+    box(cell, "diff", x0, y0, x0 + length, y0 + width)
+    box(cell, "nsdm", x0 - 0.125, y0 - 0.125, x0 + length + 0.125, y0 + width + 0.125)
+    cuts(cell, "licon", x0, y0, x0 + length, y0 + width, margin=0.1)
+    box(cell, "li", x0, y0, x0 + length, y0 + width)
+    cuts(cell, "mcon", x0, y0, x0 + length, y0 + width, margin=0.03)
+    return box(cell, "met1", x0, y0, x0 + length, y0 + width)
+
+
 def ptap_ring(cell, x0, y0, x1, y1, width=PTAP):
     """Substrate tap ring with li and met1 whose inside edge is (x0, y0, x1, y1)."""
     for rx0, ry0, rx1, ry1 in [(x0 - width, y0 - width, x1 + width, y0), (x0 - width, y1, x1 + width, y1 + width),
@@ -445,7 +459,7 @@ def draw_esd_scr(lib):
     ring_x1 = spine_x1 + 0.8
     ring_right = ring_x1 + 2 * PTAP
     well_y = ring_y0 + 0.5
-    anodes, nw_strips, ptaps = [], [], []
+    anodes, nw_strips, ptaps, emitters = [], [], [], []
     for k in range(4):
         low_tap = well_y + 0.2
         tap(cell, x0, low_tap, x1, low_tap + NTAP, kind="n")
@@ -458,7 +472,10 @@ def draw_esd_scr(lib):
         cathode_y = well_top + 0.45
         diode(cell, x0, cathode_y, FINGER, CATHODE, kind="n")
         nw_strips += [(low_tap, low_tap + NTAP), (high_tap, high_tap + NTAP), (cathode_y, cathode_y + CATHODE)]
-        ptap_y = cathode_y + CATHODE + 0.3
+        emitter_y = cathode_y + CATHODE + 0.3
+        emitters.append(scr_emitter(cell, x0, emitter_y, FINGER, CATHODE))
+        box(cell, "nsdm", x0 - 0.125, cathode_y, x1 + 0.125, emitter_y + CATHODE)
+        ptap_y = emitter_y + CATHODE + 0.3
         ptaps.append((ptap_y, ptap_y + PTAP))
         well_y = ptap_y + PTAP + 0.5
     ring_y1 = ptaps.pop()[0]
@@ -476,6 +493,8 @@ def draw_esd_scr(lib):
     for low, high in ptaps:
         tap(cell, ring_x0, low, ring_x1, high, kind="p")
         via_stack(cell, ring_x0, low, spine_x0 - 0.3, high, "met1", "met2")
+    for emitter in emitters:
+        box(cell, "met1", emitter[0], emitter[1], emitter[2], emitter[3] + 0.3)
 
     # take the anodes up to met3 and out to the pad pin
     for a in anodes:
