@@ -11,7 +11,7 @@ CORNER ?= tt
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export MPLCONFIGDIR := $(abspath build/matplotlib)
 
-.PHONY: all venv gds extract tables pytest sim hbm pending signoff test clean
+.PHONY: all venv gds extract layout-png tables pytest sim hbm pending signoff test clean
 
 all: test
 
@@ -33,6 +33,12 @@ gds: venv
 extract: gds
 	signoff extract signoff/core.toml lna_die
 	$(PYTHON) -m lna.fingers build/extracted/lna_die.spice --out build/extracted/lna_die.merged.spice
+
+# picture of the drawn core for the documents, through KLayout's Python module
+layout-png: gds
+	@test -n "$(PYTHON_EXE)" || { echo "error: PYTHON_EXE must name a Python with the klayout module"; exit 1; }
+	$(PYTHON_EXE) layout/plot_layout.py build/gds/lna_die.gds \
+		--layers $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp --out doc/lna_die_layout.png
 
 # gm/ID and fT tables
 tables: venv
