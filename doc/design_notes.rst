@@ -160,8 +160,8 @@ climbs fastest, so the pad reaches 10.6 V in NS and 12.1 V in ND,
 and the gate 9.9 V (run: ``make hbm``, schematic, tt). At a 10 ns rise every mode stays
 under 5 V, with 4.6 V on the pad in ND the highest. The plan's budget holds the coil to the
 10 ns rise, and an added N+ to P-well diode from the pad to ``vss`` was not adopted because
-the specification gives negative discharges to the coil. The hbm rows gate nothing, and the
-2 ns figures stand in ``signoff/pending``.
+the specification gives negative discharges to the coil. The hbm rows are stretch rows and
+gate nothing, and ``signoff run`` prints their figures.
 
 Rail clamp slow to take a discharge
 -----------------------------------
@@ -172,3 +172,106 @@ tt, since the longer pfets drive the clamp gate more slowly. At L = 0.18 um the 
 in that length, then ``make hbm``, schematic). Standby current stays
 at 10.6 uA at worst (``signoff run signoff/lna.toml`` in CI, schematic).
 
+
+Device recognition in the layout
+--------------------------------
+
+Before any block was drawn, one scratch cell with one device of each kind (``--cell scratch``
+of ``layout/lna_die.py``) went through ``signoff extract`` and both DRC decks, and matched its
+schematic. What it settled:
+
+- A ``res_high_po`` of 0.35 or 0.69 um is extracted as ``sky130_fd_pr__res_high_po_0p35``
+  or ``_0p69`` with ``l`` equal to the drawn POLYRES body, and LVS matches it against the
+  schematic's ``sky130_fd_pr__res_high_po`` of the same w and l.
+- A ``cap_mim_m3_1`` takes its ``w`` and ``l`` from the CAPM rectangle, with the met4 top
+  plate as its first terminal.
+- A ``diode_pd2nw_05v5`` or ``diode_pw2nd_05v5`` takes its area and perimeter from the
+  diode-marked diffusion, so each is drawn to the schematic's figures.
+- Every finger of a transistor is extracted as its own device, and netgen merges them, so a
+  schematic ``w=238.5 nf=45`` matches 45 fingers of 5.3 um.
+
+Three rules failed on the way, and ``mos()``, ``diode()`` and ``ring()`` now keep them: Magic
+wants a via1 in a met1 strip of at least 0.26 um, li must enclose a diffusion contact by
+0.08 um on two sides, and a tap contact at a ring corner needs 0.12 um of tap in one direction.
+
+Pad capacitance of the drawn clamp
+----------------------------------
+
+The schematic's clamp gave 404 fF at the pad at tt. The extracted ``lna_die`` gives 460 fF
+(run: ``signoff sim signoff/lna.toml esd_ac --corner tt --samples 0``, extracted), because
+the pad's metal adds about 43 fF to ``nw``, which the well capacitor holds at AC ground, and
+18 fF to ``vss``. The SCR's anode metal is held 0.4 um inside the P+ edge, which took about
+12 fF of that load off. The shunt coil of ``lna_top`` was retuned from 10.5 to 9.25 nH, so
+``lsh_tuning`` reads 0.15 %, and the smaller coil lowers the pad peak of a 2 ns ND discharge
+from 12.1 to 10.8 V at tt.
+
+Long transients on the extracted core
+-------------------------------------
+
+Magic writes each finger as its own transistor, so the extracted ``lna_die`` has 233
+instances against 25 in the schematic, and the ``function`` transient had not finished after
+two minutes at tt (run: ``signoff sim signoff/lna.toml function --corner tt --samples 0``,
+extracted). ``make extract`` therefore merges each group of parallel fingers of one size and
+one set of nets into a single instance with ``nf`` (``lna/fingers.py``), as the schematic
+writes them, and keeps every extracted capacitor. ``signoff/lna.toml`` simulates that
+netlist. The bench then finishes in 27 s at tt. The merge moves the gain at tt from 19.41 to
+19.34 dB and the noise figure from 2.46 to 2.50 dB (runs: ``signoff sim signoff/lna.toml ac
+noise --corner tt --samples 0``, extracted, without and with the merge), because the kit's
+model treats ``nf`` fingers slightly differently from separate devices.
+
+Discharge bench on the extracted core
+-------------------------------------
+
+With the extracted core the PD discharge at fast_cold stalled with trapezoidal integration and
+ran for over ten minutes in ``signoff run``. With gear it finishes in under 8 s. Gear also
+changed the PD pad peak at tt from 7.24 to 8.37 V, closer to the schematic's 8.41 V (runs:
+``signoff sim signoff/lna.toml hbm --corner tt --samples 0`` and a copy of the bench limited to
+PD at fast_cold, extracted), so the trapezoidal figure was taken as the numerical outlier.
+
+Gate resistance of M1
+---------------------
+
+The kit's nfet has ``rgatemod = 0`` and the extraction holds capacitance only, so M1's gate
+resistance is in no simulation. It is estimated from the drawing, with 48.2 ohm/sq of poly and
+152 ohm a poly contact:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Estimate
+   * - 45 fingers of 5.3 by 0.15 um, contacted at both ends (finger resistance over 12)
+     - 3.2 ohm
+   * - 0.2 um of poly from each diffusion edge to its gate bar
+     - 0.7 ohm
+   * - 128 poly contacts
+     - 1.2 ohm
+   * - met1 gate bars and the met3 feed
+     - about 1.5 ohm
+   * - Total
+     - about 6.5 ohm
+
+A ``.noise`` run with 7 ohm in series with the gate of the extracted ``lna_die`` gave 3.57 dB
+at slow_hot against 3.36 dB without it, and 2.70 against 2.50 dB at tt (runs: ``signoff sim``
+of a copy of ``lna_top`` with the resistor, and ``signoff sim signoff/lna.toml noise --corner
+slow_hot,tt --samples 0``, extracted). The gate resistance thus costs about 0.2 dB, so the
+worst-corner noise figure is estimated at 3.57 dB, against the specification's 4.5 dB.
+
+One redraw was tried to lower it: M1 and M2 as 90 fingers of 2.65 um with a two-finger
+reference pair, a second row of gate contacts and four gate links. Its gate resistance was
+2.7 ohm, which costs 0.08 dB, but the noise figure without it rose to 3.53 dB at slow_hot
+(same runs, extracted). Halving the finger width alone cost 0.05 dB through the kit's model
+bin for 2.65 um, and the longer gate bars and their feed added 7 fF from gate to source,
+13 fF to ``vss`` and 6 fF to the cascode node. With each drawing's own gate resistance the
+redraw came to 3.62 dB against 3.57 dB, so the 5.3 um fingers were kept.
+
+SCR without an emitter
+----------------------
+
+The first ``esd_scr`` drawing followed the plan, in which the only N+ in the substrate is the
+strip wired to ``nw`` that stands for the well junction. That leaves a PNP from the anode
+through the well to the substrate, triggered by the diode string, with no NPN emitter, so the
+structure could not latch as an SCR. An N+ strip on ``vss`` now sits between each ``nw`` strip
+and its substrate tap. It carries no diode marker, so it adds no device to the extraction, and
+the pad capacitance moved by 0.5 fF. The regenerative path of the ``hbm`` bench assumes this
+emitter.

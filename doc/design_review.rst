@@ -36,9 +36,10 @@ First round
      - serious
      - A ``cap_mim_m3_1`` holds the SCR well at AC ground, so the pad sees the anode junction
        alone (0.40 pF at tt) and Lsh is 10.5 nH with about 1 ohm of winding.
-     - ``esd_ac`` bench and its ``lsh_tuning`` row; ``hbm`` NS and ND figures, 2.34 and
-       4.59 V on the pad at a 10 ns rise and 10.6 and 12.1 V at a 2 ns rise (``make hbm``,
-       tt, schematic)
+     - ``esd_ac`` bench and its ``lsh_tuning`` row, now on the extracted ``lna_die`` (460 fF
+       at the pad at tt, Lsh of 9.25 nH, ``lsh_tuning`` 0.15 %); ``hbm`` ND pad peaks of
+       4.78 V at a 10 ns rise and 10.9 V at a 2 ns rise at worst (``signoff run
+       signoff/lna.toml``, extracted ``lna_die``)
    * - 3
      - The sizing ranges admitted a 13.6 dB design, the Ls rule ignored the coils' loss, and
        a bench referred to the open-circuit source voltage would read 6 dB low.
@@ -102,7 +103,9 @@ Second round
      - The reference pair moved into ``lna_core``. One assembled cell, ``lna_die``, places
        and wires ``lna_core``, ``lna_bias``, ``esd_scr`` and ``rail_clamp``, and carries the
        estimated loads of its inner nets until its extraction replaces the schematic.
-     - ``cells/lna_die.spice`` now; its layout, DRC, LVS and extraction are pending
+     - ``signoff run signoff/core.toml``: zero DRC errors in both decks and an LVS match for
+       ``lna_die`` and its four blocks; every row of ``signoff run signoff/lna.toml``
+       simulates the extracted ``lna_die``
    * - 10
      - The reference passed through the enable switch and the cascode resistor, so ``iref``
        sat at 1.30 to 1.36 V and the bench's pfet source on 1.62 V delivered about 87 uA at
@@ -120,8 +123,7 @@ Second round
      - The IP is unpowered with ``en``, ``iref`` and ``rfout`` through 1 Gohm, PS and NS zap
        against ``vss`` with ``vdd`` floating, PD and ND against ``vdd`` with ``vss``
        floating, and both rises run.
-     - ``hbm`` bench through ``make hbm`` at every corner, since ``signoff run`` leaves its
-       rows unmeasured (``hbm_rows`` in ``signoff/pending``)
+     - ``hbm_*`` rows, measured by ``signoff run`` at every corner
    * - 12
      - A supply ramp only twice the clamp's RC leaves the RC node near the first inverter's
        trip point, so the clamp conducts through the ramp unseen, and bench supplies fixed
@@ -136,3 +138,66 @@ Second round
      - minor
      - Project rows in ``signoff/lna.toml``.
      - ``lsh_tuning``, ``iref_voltage`` and ``iref_current`` rows
+
+Layout and model plan
+---------------------
+
+Findings 14 to 18 came from a review of the plan for the layout, the extraction, the model and
+the datasheet against the benches and the sign-off as they had landed. Finding 19 came from
+drawing the SCR.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - ``function`` and ``hbm`` corrected the SCR junctions by their schematic paths, which
+       the flat, renumbered extraction does not have, so both benches would stop.
+     - serious
+     - The benches list every kit ``pd2nw`` and ``pw2nd`` junction under the die from
+       ngspice's expanded listing and fail when that count differs from the netlist's.
+     - ``tests/test_junctions.py``; ``function`` and ``hbm`` at every corner in ``signoff
+       run signoff/lna.toml``, which correct 11 junctions of the extracted core
+   * - 15
+     - A circuit fault planted in ``lna_core`` or ``lna_bias`` changes a schematic that the
+       extraction replaces, so it would move no row.
+     - serious
+     - Circuit faults go into netlists that stay schematic, and a layout fault into the
+       layout script with ``build = "make gds"``.
+     - ``dc_block_tenth`` (``lna_passives``, fails ``gain``) in ``signoff/lna.toml`` and
+       ``replica_drain_via`` (fails LVS) in ``signoff/core.toml``, both caught
+   * - 16
+     - The crossings ran process, supply and temperature only, never resistors and capacitors
+       against transistors, and only on the schematic.
+     - serious
+     - ``make crossings`` with a small configuration that adds the two passive corners, run
+       on the extraction.
+     - not run yet; ``crossings`` stands in ``signoff/pending``
+   * - 17
+     - The schematic's ``diode_pw2nd_05v5`` drawn on the SCR well's edge breaks difftap.9, and
+       inside the well it is a tap that extracts as no device.
+     - serious
+     - A diode-marked N+ strip in the substrate, 0.45 um outside the well, wired to ``nw``.
+     - DRC and LVS of ``esd_scr`` and ``lna_die`` in ``signoff run signoff/core.toml``
+   * - 18
+     - The datasheet's plots had no data in any run folder, so a plot script would have to
+       simulate on its own.
+     - serious
+     - ``noise`` sweeps and writes its curve, ``hbm`` writes its waveforms, and the model
+       bench writes its curve.
+     - not built yet; ``datasheet`` stands in ``signoff/pending``
+   * - 19
+     - Found while drawing ``esd_scr``: the plan's only N+ in the substrate is the strip on
+       ``nw``, so the drawn structure is a diode-triggered PNP with no NPN emitter and can't
+       latch as an SCR.
+     - serious
+     - An N+ strip on ``vss`` between each ``nw`` strip and its substrate tap. It carries no
+       diode marker and adds no device to the extraction.
+     - DRC and LVS of ``esd_scr`` in ``signoff run signoff/core.toml``; the ``hbm`` bench's
+       regenerative path assumes this emitter
+

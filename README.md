@@ -26,8 +26,9 @@ reference current, an enable pin turns it off, and an RC-triggered NMOS clamps t
 ## Cells
 
 Every cell is a hand-written SPICE subcircuit in `cells/`, using the PDK's devices only.
-`lna_die` is the core that will be drawn, and contains `lna_core`, `lna_bias`, `esd_scr` and
-`rail_clamp`. `lna_top` adds the passives, the coils and the estimated wire loads.
+`lna_die` is the drawn core, and contains `lna_core`, `lna_bias`, `esd_scr` and `rail_clamp`.
+`lna_top` adds the passives, the coils and the estimated wire loads of the nets outside
+`lna_die`.
 
 | Cell | Contents |
 |---|---|
@@ -39,7 +40,7 @@ Every cell is a hand-written SPICE subcircuit in `cells/`, using the PDK's devic
 | `coil` | lumped coil with a Q of 10 at 2.44 GHz and the DC resistance of a real winding |
 | `lna_die` | the assembled core |
 | `lna_top` | the IP, `lna_die` with the passives and coils |
-| `lna_top_noesd` | the same netlist without the SCR and Lsh, with the match retuned, for the clamp's noise cost |
+| `lna_top_noesd` | the same `lna_die` with its pad pin on `vss` and no Lsh, with the match retuned, for the clamp's noise cost |
 
 ## Pins
 
@@ -52,49 +53,79 @@ Every cell is a hand-written SPICE subcircuit in `cells/`, using the PDK's devic
 | `vdd`, `vss` | supply | 1.62 to 1.98 V |
 | `nw` | test | the SCR's N-well, used only by the human-body-model testbench; open in use |
 
+## Layout
+
+`layout/lna_die.py` draws `lna_die` with gdstk: one GDS cell for each of the four blocks,
+placed side by side on a common `vss` rail, with a `vdd` rail over the bias block and the
+supply clamp. It is 323 um by 124 um. Every port is labelled on met3 in the top cell, `nw`
+too. The GDS is built by `make gds` into `build/gds/` and is never committed.
+
+![lna_die layout](doc/lna_die_layout.png)
+
+The picture is written from the GDS by `make layout-png` (`layout/plot_layout.py`, KLayout's
+Python module named by `PYTHON_EXE`).
+
+| Block | Size | Layout |
+|---|---|---|
+| `esd_scr` | 152.9 um by 42.7 um | four anode fingers in their wells, each with its N+ strip on `nw` and an N+ cathode on `vss` outside the well, the trigger string in three wells, and the three well capacitors |
+| `lna_core` | 39.4 um by 25.2 um | M1 row with the reference finger in the middle and a dummy at each end, M2 row above it in the same order, M1's gate fingers contacted at both ends |
+| `lna_bias` | 64 um by 84 um | the two bypass MIMs, the divider resistors and the five transistors |
+| `rail_clamp` | 56 um by 98 um | 96 clamp fingers of 25 um in a tap ring, the trigger RC, the inverters and the driver |
+
+Magic extracts the core, and netgen matches it to `cells/lna_die.spice`. `make extract` then
+merges each transistor's parallel fingers into one instance with `nf` (`lna/fingers.py`),
+which keeps every extracted capacitor and lets the long transients finish in time. Every row
+of `signoff/lna.toml` simulates that netlist. `signoff/core.toml` checks `lna_die` and its
+blocks alone, with zero DRC errors in both decks, an LVS match and one row, the pad
+capacitance of the unpowered core. M1's gate resistance is in no simulation, because the kit's
+nfet has no gate resistance model and the extraction holds capacitance only. It is estimated
+at 6.5 ohm, worth about 0.2 dB of noise figure (`doc/design_notes.rst`, "Gate resistance of M1").
+
 ## Set-up
 
-The project needs ngspice, the SKY130 PDK under `$PDK_ROOT` and the sign-off command
-`signoff`. A run's last line is its verdict, and only a last line of `SIGNOFF PASS` is signed
-off. `SIGNOFF OPEN` means that every failure is on the pending list, `signoff/pending`.
+The project needs ngspice, Magic, netgen and KLayout, the SKY130 PDK under `$PDK_ROOT` and the
+sign-off command `signoff`. A run's last line is its verdict, and only a last line of
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list,
+`signoff/pending`.
 
 You need two commands:
 
-    make sim      # every bench at one corner (CORNER=tt by default), on the schematic
-    make test     # gm/ID tables, Python tests, then signoff run on each configuration
+    make sim      # every bench at one corner (CORNER=tt by default), on the extracted core
+    make test     # gm/ID tables, Python tests, the layout and its extraction, then signoff run on each configuration
 
 `make test` creates a Python environment in `.venv` with the packages of `requirements.txt`.
 `.ci/run` installs the system packages and then calls `make test`.
 
 ## Results
 
-Every figure below is on the schematic, with estimated wire loads and junction areas, from
-`signoff run signoff/lna.toml` (`build/signoff/lna/spec/table.md` holds the full table). The
-core is not drawn yet, so no figure is extracted. The model is not built yet, so no figure
-comes from it.
+The figures below come from `signoff run signoff/lna.toml` at the commit that added the
+layout picture (`build/signoff/lna/spec/table.md` holds the full table). They are on the
+extracted `lna_die` with the lumped coils, the schematic `lna_passives` and the estimated wire
+loads of `lna_top`, which is why `signoff` marks the rows "on the schematic". The model is not
+built yet, so no figure comes from it.
 
 | Row | Limit | tt | Worst corner | Worst |
 |---|---|---|---|---|
-| Voltage gain at 2.44 GHz | at least 14 dB | 19.6 dB | slow_hot | 18.8 dB |
-| Voltage gain over 20 mismatch samples | at least 14 dB | | slow_hot | 18.5 dB |
-| Noise figure at 2.44 GHz | at most 4.5 dB | 2.40 dB | slow_hot | 3.20 dB |
-| S11, 2.40 to 2.48 GHz | at most -9 dB | -19.0 dB | fast_cold | -13.7 dB |
-| Rollett K, 0.1 to 20 GHz | above 1 | 21.2 | fast_cold | 17.2 |
-| Input 1 dB compression | at least -20 dBm | -8.5 dBm | tt only | |
-| Standby current at 1.98 V, 125 C | at most 30 uA | 2.7 uA | fast_cold | 10.5 uA |
+| Voltage gain at 2.44 GHz | at least 14 dB | 19.34 dB | slow_hot | 18.38 dB |
+| Voltage gain over 20 mismatch samples | at least 14 dB | | slow_hot | 18.10 dB |
+| Noise figure at 2.44 GHz | at most 4.5 dB | 2.50 dB | slow_hot | 3.36 dB |
+| S11, 2.40 to 2.48 GHz | at most -9 dB | -27.7 dB | fast_cold | -17.6 dB |
+| Rollett K, 0.1 to 20 GHz | above 1 | 17.1 | fast_cold | 14.5 |
+| Input 1 dB compression | at least -20 dBm | -8.3 dBm | tt only | |
+| Standby current at 1.98 V, 125 C | at most 30 uA | 2.7 uA | fast_cold | 10.6 uA |
 | Supply power | at most 16 mW | 8.5 mW | tt only | |
-| Supply power over 20 mismatch samples | at most 16 mW | | tt | 9.2 mW |
-| Whole circuit from power-up, gain | at least 14 dB | 19.2 dB | slow_hot | 18.2 dB |
-| Noise-figure cost of the protection (stretch) | at most 0.4 dB | 0.16 dB | slow_hot | 0.18 dB |
+| Supply power over 20 mismatch samples | at most 16 mW | | tt | 9.4 mW |
+| Whole circuit from power-up, gain | at least 14 dB | 18.9 dB | slow_hot | 17.7 dB |
+| Noise-figure cost of the protection (stretch) | at most 0.4 dB | 0.17 dB | slow_hot | 0.19 dB |
 | `iref` voltage at 100 uA (project row) | at most 1.1 V | 0.89 V | slow_cold | 0.96 V |
 | Current delivered into `iref` (project row) | at least 95 uA | 98.8 uA | slow_cold | 96.3 uA |
-| Lsh against the value implied by C_scr (project row, tt) | within 5 % | 0.4 % | tt only | |
+| Lsh against the value implied by the pad capacitance (project row, tt) | within 5 % | 0.15 % | tt only | |
+| Pad capacitance of `lna_die` at 0 V (project row, `signoff/core.toml`) | 283 to 600 fF | 460 fF | slow_hot | 533 fF |
 
-The model's rows are not measured yet. The human-body-model rows are stretch rows and gate
-nothing. `signoff run` runs their unpowered bench at every corner: at a 10 ns rise every mode
-stays under 5 V, and at a 2 ns rise none does (pad 12.2 V in ND at slow_hot and gate 10.1 V
-in ND at slow_hot, from `signoff run signoff/lna.toml`, schematic). `make hbm` runs the same
-bench on its own at every corner, for a look at the discharges while designing.
+The gate resistance estimate would add about 0.2 dB to the noise figures above. The
+human-body-model rows are stretch rows and gate nothing. At a 10 ns rise every mode stays
+under 5 V, and at a 2 ns rise none does (pad 10.9 V in ND at slow_hot and gate 8.9 V in NS at
+slow_hot, from the same run). `make hbm` runs that bench on its own at every corner.
 Everything that is not met stands in `signoff/pending` with its reason, and `make test`
 prints that list before the sign-off.
 
