@@ -214,7 +214,7 @@ two minutes at tt (run: ``signoff sim signoff/lna.toml function --corner tt --sa
 extracted). ``make extract`` therefore merges each group of parallel fingers of one size and
 one set of nets into a single instance with ``nf`` (``lna/fingers.py``), as the schematic
 writes them, and keeps every extracted capacitor. ``signoff/lna.toml`` simulates that
-netlist. The bench then finishes in 27 s at tt. The merge moves the gain at tt from 19.41 to
+netlist. The bench then finishes in 27 s at tt and 29 s at fast_cold. The merge moves the gain at tt from 19.41 to
 19.34 dB and the noise figure from 2.46 to 2.50 dB (runs: ``signoff sim signoff/lna.toml ac
 noise --corner tt --samples 0``, extracted, without and with the merge), because the kit's
 model treats ``nf`` fingers slightly differently from separate devices.
