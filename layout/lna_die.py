@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 # lna_die layout
 import argparse
-import math
 import os
 import sys
 
@@ -101,7 +100,7 @@ def mos(cell, x0, y0, w, l, nf, kind="n", gates="top"):
     # source and drain columns
     for cx in column:
         cuts(cell, "licon", cx - 0.085, y0, cx + 0.085, y0 + w, margin=0.06)
-        box(cell, "li", cx - 0.085, y0 + 0.06 - 0.08 + 0.0, cx + 0.085, y0 + w - 0.06 + 0.08 - 0.0)
+        box(cell, "li", cx - 0.085, y0 - 0.02, cx + 0.085, y0 + w + 0.02)
         cuts(cell, "mcon", cx - 0.085, y0 + 0.06, cx + 0.085, y0 + w - 0.06, margin=0.0)
         box(cell, "met1", cx - 0.13, y0 + 0.0, cx + 0.13, y0 + w)
 
