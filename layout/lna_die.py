@@ -872,21 +872,14 @@ def draw_scratch(lib):
     label(cell, "ns", "met2", *n["straps"]["low"][:2])
     label(cell, "ng", "met1", *n["gate"]["top"][:2])
 
-    # pfet in an n ring
-    p = mos(cell, 6, 0, 2.0, 0.15, 1, kind="p", gates="top")
-    outer = ring(cell, 5.4, -1.1, p["x1"] + 0.6, p["y1"] + 1.8, kind="n", met1=False)
-    label(cell, "nwp", "li", outer[0] + 0.1, outer[1] + 0.1)
-    label(cell, "pd", "met2", *p["straps"]["high"][:2])
-    label(cell, "ps", "met2", *p["straps"]["low"][:2])
-    label(cell, "pg", "met1", *p["gate"]["top"][:2])
-
-    # low-Vt pfet in its own n ring
-    q = mos(cell, 12, 0, 2.0, 0.35, 1, kind="plvt", gates="top")
-    outer = ring(cell, 11.4, -1.1, q["x1"] + 0.6, q["y1"] + 1.8, kind="n", met1=False)
-    label(cell, "nwq", "li", outer[0] + 0.1, outer[1] + 0.1)
-    label(cell, "qd", "met2", *q["straps"]["high"][:2])
-    label(cell, "qs", "met2", *q["straps"]["low"][:2])
-    label(cell, "qg", "met1", *q["gate"]["top"][:2])
+    # pfet and low-Vt pfet, each in its own n ring
+    for prefix, x, length, kind in [("p", 6, 0.15, "p"), ("q", 12, 0.35, "plvt")]:
+        device = mos(cell, x, 0, 2.0, length, 1, kind=kind, gates="top")
+        outer = ring(cell, x - 0.6, -1.1, device["x1"] + 0.6, device["y1"] + 1.8, kind="n", met1=False)
+        label(cell, "nw" + prefix, "li", outer[0] + 0.1, outer[1] + 0.1)
+        label(cell, prefix + "d", "met2", *device["straps"]["high"][:2])
+        label(cell, prefix + "s", "met2", *device["straps"]["low"][:2])
+        label(cell, prefix + "g", "met1", *device["gate"]["top"][:2])
 
     # resistors
     r1 = res_high_po(cell, 0, 8, 0.35, 5)
