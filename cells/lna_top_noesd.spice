@@ -9,14 +9,22 @@ xdie vss g s rfout vbias iref en nw vdd vss lna_die
 * Lg of 7.7 nH puts the S11 minimum at 2.45 GHz at tt, where lna_top's 7.8 nH puts its own,
 * so both netlists are tuned by one rule
 xlg rfin a coil l=7.7
-xpass a g s vbias rfout vdd vss lna_passives
+xpass a gate_in s vbias rfout vdd vss lna_passives
 xls s vss coil l=0.67
+
+* gate resistance of M1
+* The extraction holds capacitance only and the kit's nfet has no gate resistance, so the drawing's
+* estimate (6.6 ohm) sits between Cex and M1's gates. The poly of the 45 fingers and their
+* extensions is 0.081 squares of the kit's poly, so it follows the resistor corner and temperature.
+* The 128 poly contacts, the met1 gate bars and the met3 feed are a plain 2.7 ohm.
+xrgate_poly gate_in gate_mid sky130_fd_pr__res_generic_po w=10 l=0.805
+rgate_metal gate_mid g 2.7
 
 * load
 xld rfout vdd coil l=2.3
 
 * estimated wire loads
-cw_g g vss 15f
+cw_g gate_in vss 15f
 cw_s s vss 10f
 cw_d rfout vss 20f
 cw_a a vss 10f

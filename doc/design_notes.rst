@@ -232,7 +232,7 @@ Gate resistance of M1
 ---------------------
 
 The kit's nfet has ``rgatemod = 0`` and the extraction holds capacitance only, so M1's gate
-resistance is in no simulation. It is estimated from the drawing, with 48.2 ohm/sq of poly and
+resistance is not in the extracted netlist. It is estimated from the drawing, with 48.2 ohm/sq of poly and
 152 ohm a poly contact:
 
 .. list-table::
@@ -249,13 +249,16 @@ resistance is in no simulation. It is estimated from the drawing, with 48.2 ohm/
    * - met1 gate bars and the met3 feed
      - about 1.5 ohm
    * - Total
-     - about 6.5 ohm
+     - 6.6 ohm
 
-A ``.noise`` run with 7 ohm in series with the gate of the extracted ``lna_die`` gave 3.57 dB
-at slow_hot against 3.36 dB without it, and 2.70 against 2.50 dB at tt (runs: ``signoff sim``
-of a copy of ``lna_top`` with the resistor, and ``signoff sim signoff/lna.toml noise --corner
-slow_hot,tt --samples 0``, extracted). The gate resistance thus costs about 0.2 dB, so the
-worst-corner noise figure is estimated at 3.57 dB, against the specification's 4.5 dB.
+``lna_top`` and ``lna_top_noesd`` carry this estimate between the
+passives' gate node (``gate_in``) and the die's ``g`` pin, so every row simulates it. The
+fingers and their extensions (3.9 ohm) are 0.0805 squares of the kit's
+``sky130_fd_pr__res_generic_po`` at 10 um by 0.805 um, which follows the resistor corner and
+temperature. The contacts and metal are a plain 2.7 ohm. With it the noise figure is 2.69 dB at
+tt and 3.59 dB at slow_hot, against 2.50 and 3.36 dB without it, and the gain at slow_hot falls
+from 18.38 to 18.16 dB (``signoff run signoff/lna.toml`` at the commit that added the resistor,
+extracted).
 
 One redraw was tried to lower it: M1 and M2 as 90 fingers of 2.65 um with a two-finger
 reference pair, a second row of gate contacts and four gate links. Its gate resistance was

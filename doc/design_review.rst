@@ -201,3 +201,15 @@ drawing the SCR.
      - DRC and LVS of ``esd_scr`` in ``signoff run signoff/core.toml``; the ``hbm`` bench's
        regenerative path assumes this emitter
 
+   * - 20
+     - The extraction holds capacitance only and the kit's nfet has ``rgatemod = 0``, so M1's
+       gate resistance (estimated from the drawing) was in no row, and the noise figure after
+       extraction left it out.
+     - serious
+     - ``lna_top`` and ``lna_top_noesd`` carry the estimate between the passives' gate node
+       (``gate_in``) and the die's ``g`` pin: 0.0805 squares of ``res_generic_po`` for the
+       fingers and their extensions, and a plain 2.7 ohm for contacts and metal. The die's
+       side keeps the name ``g``, so ``hbm`` still reads M1's gate. NF rose from 2.50 to
+       2.69 dB at tt and from 3.36 to 3.59 dB at slow_hot.
+     - every row of ``signoff run signoff/lna.toml`` (extracted), first at the commit that
+       added the resistor

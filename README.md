@@ -77,9 +77,10 @@ merges each transistor's parallel fingers into one instance with `nf` (`lna/fing
 which keeps every extracted capacitor and lets the long transients finish in time. Every row
 of `signoff/lna.toml` simulates that netlist. `signoff/core.toml` checks `lna_die` and its
 blocks alone, with zero DRC errors in both decks, an LVS match and one row, the pad
-capacitance of the unpowered core. M1's gate resistance is in no simulation, because the kit's
-nfet has no gate resistance model and the extraction holds capacitance only. It is estimated
-at 6.5 ohm, worth about 0.2 dB of noise figure (`doc/design_notes.rst`, "Gate resistance of M1").
+capacitance of the unpowered core. The kit's nfet has no gate resistance model and the extraction
+holds capacitance only, so `lna_top` and `lna_top_noesd` carry M1's gate resistance as an
+estimate from the drawing, 6.6 ohm in series with the die's `g` pin (`doc/design_notes.rst`,
+"Gate resistance of M1").
 
 ## Set-up
 
@@ -98,32 +99,31 @@ You need two commands:
 
 ## Results
 
-The figures below come from `signoff run signoff/lna.toml` at the commit that added the
-layout picture (`build/signoff/lna/spec/table.md` holds the full table). They are on the
-extracted `lna_die` with the lumped coils, the schematic `lna_passives` and the estimated wire
-loads of `lna_top`, which is why `signoff` marks the rows "on the schematic". The model is not
-built yet, so no figure comes from it.
+The figures below come from `signoff run signoff/lna.toml` at the commit that added M1's
+gate resistance to `lna_top` (`build/signoff/lna/spec/table.md` holds the full table). They are
+on the extracted `lna_die` with the lumped coils, the schematic `lna_passives`, the estimated
+wire loads of `lna_top` and the estimated gate resistance of M1, which is why `signoff` marks
+the rows "on the schematic". The model is not built yet, so no figure comes from it.
 
 | Row | Limit | tt | Worst corner | Worst |
 |---|---|---|---|---|
-| Voltage gain at 2.44 GHz | at least 14 dB | 19.34 dB | slow_hot | 18.38 dB |
-| Voltage gain over 20 mismatch samples | at least 14 dB | | slow_hot | 18.10 dB |
-| Noise figure at 2.44 GHz | at most 4.5 dB | 2.50 dB | slow_hot | 3.36 dB |
-| S11, 2.40 to 2.48 GHz | at most -9 dB | -27.7 dB | fast_cold | -17.6 dB |
-| Rollett K, 0.1 to 20 GHz | above 1 | 17.1 | fast_cold | 14.5 |
-| Input 1 dB compression | at least -20 dBm | -8.3 dBm | tt only | |
+| Voltage gain at 2.44 GHz | at least 14 dB | 19.13 dB | slow_hot | 18.16 dB |
+| Voltage gain over 20 mismatch samples | at least 14 dB | | slow_hot | 17.91 dB |
+| Noise figure at 2.44 GHz | at most 4.5 dB | 2.69 dB | slow_hot | 3.59 dB |
+| S11, 2.40 to 2.48 GHz | at most -9 dB | -25.4 dB | fast_cold | -17.0 dB |
+| Rollett K, 0.1 to 20 GHz | above 1 | 18.0 | fast_cold | 15.2 |
+| Input 1 dB compression | at least -20 dBm | -8.1 dBm | tt only | |
 | Standby current at 1.98 V, 125 C | at most 30 uA | 2.7 uA | fast_cold | 10.6 uA |
 | Supply power | at most 16 mW | 8.5 mW | tt only | |
 | Supply power over 20 mismatch samples | at most 16 mW | | tt | 9.4 mW |
-| Whole circuit from power-up, gain | at least 14 dB | 18.9 dB | slow_hot | 17.7 dB |
-| Noise-figure cost of the protection (stretch) | at most 0.4 dB | 0.17 dB | slow_hot | 0.19 dB |
+| Whole circuit from power-up, gain | at least 14 dB | 18.7 dB | slow_hot | 17.5 dB |
+| Noise-figure cost of the protection (stretch) | at most 0.4 dB | 0.18 dB | slow_hot | 0.20 dB |
 | `iref` voltage at 100 uA (project row) | at most 1.1 V | 0.89 V | slow_cold | 0.96 V |
 | Current delivered into `iref` (project row) | at least 95 uA | 98.8 uA | slow_cold | 96.3 uA |
 | Lsh against the value implied by the pad capacitance (project row, tt) | within 5 % | 0.15 % | tt only | |
 | Pad capacitance of `lna_die` at 0 V (project row, `signoff/core.toml`) | 283 to 600 fF | 460 fF | slow_hot | 533 fF |
 
-The gate resistance estimate would add about 0.2 dB to the noise figures above. The
-human-body-model rows are stretch rows and gate nothing. At a 10 ns rise every mode stays
+The human-body-model rows are stretch rows and gate nothing. At a 10 ns rise every mode stays
 under 5 V, and at a 2 ns rise none does (pad 10.9 V in ND at slow_hot and gate 8.9 V in NS at
 slow_hot, from the same run). `make hbm` runs that bench on its own at every corner.
 Everything that is not met stands in `signoff/pending` with its reason, and `make test`
