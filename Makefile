@@ -11,7 +11,7 @@ CORNER ?= tt
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export MPLCONFIGDIR := $(abspath build/matplotlib)
 
-.PHONY: all venv gds extract layout-png tables pytest sim hbm pending signoff test clean
+.PHONY: all venv gds extract layout-png tables pytest sim hbm crossings pending signoff test clean
 
 all: test
 
@@ -61,6 +61,10 @@ hbm: venv extract
 		echo "== hbm at $$corner"; \
 		signoff sim signoff/lna.toml hbm --corner $$corner --out build/signoff/hbm_$$corner || exit 1; \
 	done
+
+# once-only runs at the crossings of the specification's ranges, outside the sign-off
+crossings: venv extract
+	$(PYTHON) scripts/crossings.py crossings/lna.toml --out build/crossings
 
 # open items, which signoff prints only where a row fails
 pending:
