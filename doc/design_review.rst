@@ -177,7 +177,7 @@ drawing the SCR.
      - serious
      - ``make crossings`` with a small configuration that adds the two passive corners, run
        on the extraction.
-     - not run yet; ``crossings`` stands in ``signoff/pending``
+     - the crossings table in the design notes, from ``make crossings`` on the extraction
    * - 17
      - The schematic's ``diode_pw2nd_05v5`` drawn on the SCR well's edge breaks difftap.9, and
        inside the well it is a tap that extracts as no device.
