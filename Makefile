@@ -11,7 +11,7 @@ CORNER ?= tt
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export MPLCONFIGDIR := $(abspath build/matplotlib)
 
-.PHONY: all venv gds extract layout-png tables pytest sim hbm crossings pending signoff test clean
+.PHONY: all venv gds extract layout-png tables pytest sim hbm crossings datasheet touchstone pending signoff test clean
 
 all: test
 
@@ -65,6 +65,19 @@ hbm: venv extract
 # once-only runs at the crossings of the specification's ranges, outside the sign-off
 crossings: venv extract
 	$(PYTHON) scripts/crossings.py crossings/lna.toml --out build/crossings
+
+# datasheet plots and table from the last sign-off runs
+datasheet: venv
+	$(PYTHON) scripts/datasheet.py --run build/signoff/lna --core-run build/signoff/core --out doc
+
+# two-port S-parameters at every corner, as touchstone files
+touchstone: venv extract
+	@mkdir -p build/touchstone
+	@for corner in $(CORNERS); do \
+		echo "== sparam at $$corner"; \
+		signoff sim signoff/lna.toml sparam --corner $$corner --samples 0 --out build/touchstone/$$corner || exit 1; \
+		cp build/touchstone/$$corner/spec/sparam/$$corner/lna.s2p build/touchstone/lna_$$corner.s2p || exit 1; \
+	done
 
 # open items, which signoff prints only where a row fails
 pending:

@@ -34,6 +34,9 @@ rhbm c2 rfin 1.5k
 
 .control
 set failed = 0
+set wr_singlescale
+set wr_vecnames
+set numdgt=6
 set modes = ( ps ns pd nd )
 set signs = ( 1 -1 1 -1 )
 set rises = ( 2 10 )
@@ -113,11 +116,14 @@ foreach index 1 2 3 4
 
     * peaks as magnitudes, against the zapped rail
     if $index le 2
-      let pad_peak = vecmax(abs(v(rfin) - v(vss)))
+      let rail_v = v(vss)
     else
-      let pad_peak = vecmax(abs(v(rfin) - v(vdd)))
+      let rail_v = v(vdd)
     end
-    let gate_peak = vecmax(abs(v(xdut.g) - v(vss)))
+    let pad_v = v(rfin) - rail_v
+    let gate_v = v(xdut.g) - v(vss)
+    let pad_peak = vecmax(abs(pad_v))
+    let gate_peak = vecmax(abs(gate_v))
 
     * discharge current and its rise
     let ihbm = i(lhbm)*$sign
@@ -137,6 +143,23 @@ foreach index 1 2 3 4
         set mode_ok = 0
       end
       echo "hbm $mode, $rise ns rise: pad $&pad_peak V, gate $&gate_peak V, peak $&ipeak A, rise $&rise_ns ns"
+
+      * write the waveforms on a coarser grid
+      * Steps of 20 ps to 4 ns, where the clamp triggers, 0.2 ns to 40 ns and 1 ns to the end keep each file near
+      * 30 kB. The peaks above come from the full run. The pad is written against the zapped rail, the gate against vss.
+      set tran_plot = $curplot
+      setplot new
+      let step = vector(491)
+      let middle = (step - 200 + abs(step - 200))/2
+      let late = (step - 380 + abs(step - 380))/2
+      let time = 0.02e-9*step + 0.18e-9*middle + 0.8e-9*late
+      setscale time
+      let pad_v = interpolate({$tran_plot}.pad_v)
+      let gate_v = interpolate({$tran_plot}.gate_v)
+      let rail_v = interpolate({$tran_plot}.rail_v)
+      wrdata hbm_{$mode}_{$rise}ns.txt pad_v gate_v rail_v
+      setplot $tran_plot
+
       if pad_peak gt $pad_worst
         set pad_worst = "$&pad_peak"
       end

@@ -1,4 +1,4 @@
-lna noise figure at 2.44 GHz
+lna noise figure from 2.0 to 2.9 GHz
 .option num_threads=1
 .include cells/lna_top.spice
 .include benches/bench_parts.spice
@@ -26,15 +26,39 @@ if iref_v le 0 | iref_v ge vdd_v
   quit 1
 end
 
-* input-referred noise over the source's own 4kT0R gives F
-noise v(xmix.gp) vs lin 1 2.44e9 2.44e9 1
+* sweep the band around the carrier
+* 91 points at 10 MHz steps, so 2.44 GHz is the 45th point of the sweep.
+noise v(xmix.gp) vs lin 91 2.0e9 2.9e9 1
 setplot noise1
-let f_lin = inoise_spectrum^2/(4*1.380649e-23*290*50)
-if f_lin lt 1
-  echo "ERROR: noise factor $&f_lin below 1"
+let points = length(frequency)
+if points ne 91
+  echo "ERROR: noise sweep returned $&points points"
   quit 1
 end
-let nf = 10*log10(f_lin)
+
+* input-referred noise over the source's own 4kT0R gives F
+let f_lin = inoise_spectrum^2/(4*1.380649e-23*290*50)
+let f_least = vecmin(f_lin)
+if f_least lt 1
+  echo "ERROR: noise factor $&f_least below 1"
+  quit 1
+end
+let nf_db = 10*log10(f_lin)
+
+* pick the carrier's point
+let carrier = 44
+let f_carrier = frequency[carrier]
+if abs(f_carrier - 2.44e9) gt 1
+  echo "ERROR: sweep point $&carrier is at $&f_carrier Hz, not 2.44 GHz"
+  quit 1
+end
+let nf = nf_db[carrier]
 echo "nf_db = $&nf"
+
+* write the curve
+set wr_singlescale
+set wr_vecnames
+set numdgt=6
+wrdata noise_curve.txt nf_db
 .endc
 .end
