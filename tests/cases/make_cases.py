@@ -1,7 +1,8 @@
 # Generator of the measurement test cases
 #
 # Running this script generates the synthetic wrdata files in this folder (p1db_cubic.txt,
-# sparam_rising.txt, sparam_falling.txt). The tests import the same functions to write variants.
+# sparam_rising.txt, sparam_falling.txt and the model_gate_*.txt gate sweeps). The tests import
+# the same functions to write variants.
 
 import math
 import sys
@@ -124,6 +125,15 @@ SPARAM_CASES = {
 }
 
 
+def gate_sweep(path, a1=0.05, a3=-0.08, bias=4.5e-3, rows=None, name="id_gate", spoil=None):
+    """Gate sweep of a memoryless cubic stage, id = bias + a1 v + a3 v^3, from -0.6 to 0.6 V."""
+    steps = np.round(np.arange(-0.6, 0.6 + 1e-9, 0.005), 6)[:rows]
+    current = bias + a1 * steps + a3 * steps**3
+    if spoil is not None:
+        current[spoil] = math.nan
+    write_wrdata(path, [("v-sweep", steps), (name, current)])
+
+
 def main():
     print("generating p1db_cubic.txt")
     cubic_transient(HERE / "p1db_cubic.txt", 10.0, cubic_a3(10.0, -16.0), -26.0)
@@ -131,6 +141,11 @@ def main():
         print(f"generating {name}")
         frequency = frequency_grid()
         sparam_file(HERE / name, frequency, *amplifier(frequency, *profile))
+    print("generating model_gate_cubic.txt and its garbled variants")
+    gate_sweep(HERE / "model_gate_cubic.txt")
+    gate_sweep(HERE / "model_gate_missing.txt", rows=19, name="vd_gate")
+    gate_sweep(HERE / "model_gate_nan.txt", rows=19, spoil=2)
+    (HERE / "model_gate_empty.txt").write_text("")
     return 0
 
 
