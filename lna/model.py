@@ -19,7 +19,10 @@ from lna import p1db, waveform
 F0 = 2.44e9
 RS = 50.0
 OMEGA = 2 * math.pi * F0
+BOLTZMANN = 1.380649e-23
+T_SOURCE = 290.0
 PAD_BIASES = (-0.3, -0.15, 0.0, 0.15, 0.3)
+NOISE_SENSE_OHM = 1.0
 GATE_STEP = 0.01
 GATE_SPAN = 0.6
 FIT_WINDOW = 0.35
@@ -141,6 +144,13 @@ def blocks_deck(header, netlist, bench_parts, top):
     lines.append(powered_die("c", "bgate_c gx_c 0 v = v(vb_c)\nvgac_c g_c gx_c dc 0", "vd_c d_c 0 dc {vdd}",
                              "vs_c s_c 0 dc 0 ac 1"))
 
+    # Drain noise with the gate and source shorted at f0, read across a noiseless 1 ohm
+    # The gate takes its bias through 1 Mohm and a 1 F short, so the bias node's own noise stays out.
+    lines.append("* drain noise current, gate and source shorted")
+    lines.append(powered_die("n", "rgb_n vb_n g_n 1meg noisy=0\ncgs_n g_n 0 1",
+                             f"vd_n dsup_n 0 dc {{vdd}}\nrsense_n dsup_n d_n {NOISE_SENSE_OHM:g} noisy=0",
+                             "vs_n s_n 0 dc 0 ac 1"))
+
     # Passives as placed in lna_top
     lines.append("* coils, gate resistance, lna_passives ports and mixer input")
     for name in ("xlsh", "xlg", "xls", "xld"):
@@ -174,6 +184,8 @@ def blocks_deck(header, netlist, bench_parts, top):
               "let y_gg = -i(vgac_a)", "let y_sg = -i(vs_a)", "let y_dg = -i(vd_a)",
               "let y_gs = -i(vgac_c)", "let y_ss = -i(vs_c)", "let y_ds = -i(vd_c)", "let y_dd = -i(vd_b)", "let h_mix = v(xmix_m.gp)",
               f"wrdata model_ac.txt {saved}",
+              "", "* drain noise at f0", f"noise v(dsup_n, d_n) vs_n lin 1 {F0:.10g} {F0:.10g} 1",
+              "setplot noise1", "wrdata model_noise.txt onoise_spectrum",
               ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -419,6 +431,11 @@ class Parameters:
     c_source_wire: float
     z_drain: complex
     h_mix: complex
+    y_tank: complex
+    y_xld: complex
+    y_mix: complex
+    drain_noise: float
+    temperature: float
 
     @property
     def a1(self):
@@ -447,12 +464,13 @@ class Model:
     def __init__(self, parameters):
         self.p = parameters
 
-    def input_network(self, compression, pad_c, drive, injection=0.0, harmonic=0, pad_injection=0.0):
+    def input_network(self, compression, pad_c, drive, injection=0.0, harmonic=0, pad_injection=0.0, extra=None):
         """Node voltages (pad, a, gate_in, g, s) and drain current at f0 (harmonic 0) or 2 f0 (harmonic 1).
 
         The source drives its Norton current into the pad, the channel current that compression removes
         stays in the source pin, injection is a further channel current from the drain into s, and
-        pad_injection a current into the pad from the clamp's nonlinear charge.
+        pad_injection a current into the pad from the clamp's nonlinear charge. extra holds further
+        currents into the five nodes, for the noise sources.
         """
         p = self.p
         k = harmonic
@@ -483,6 +501,8 @@ class Model:
         current = np.zeros(5, dtype=complex)
         current[pad] = drive + pad_injection
         current[s] = injection
+        if extra is not None:
+            current += extra
         nodes = np.linalg.solve(y, current)
         drain = compression * p.y_drain_core[k] @ nodes[[g, s]] + injection
         return nodes, drain
@@ -494,6 +514,42 @@ class Model:
     def gain_db(self):
         _, out = self.small_signal()
         return 20 * math.log10(abs(out) * 2)
+
+    def noise_figure_db(self):
+        """F from each thermal source's drain current against the source's own, at f0.
+
+        Every passive adds 4kT Re(Y) at the corner's temperature, the source resistor is at 290 K, and the
+        die adds the drain noise current measured with its gate and source shorted.
+        """
+        p = self.p
+        kt = 4 * BOLTZMANN * p.temperature
+        pad, a, gate_in, g, s = range(5)
+
+        def drain_current(plus=None, minus=None, injection=0.0):
+            extra = np.zeros(5, dtype=complex)
+            if plus is not None:
+                extra[plus] += 1
+            if minus is not None:
+                extra[minus] -= 1
+            return self.input_network(1.0, p.pad_capacitance[0], 0.0, injection, extra=extra)[1]
+
+        load = p.y_tank + p.y_xld + p.y_mix
+        sources = {
+            "Lsh and clamp": (kt * (p.y_lsh[0].real + p.pad_conductance[0]), drain_current(pad)),
+            "Lg": (kt * p.y_lg[0].real, drain_current(pad, a)),
+            "Cblk": (kt * p.y_cblk[0].real, drain_current(a, gate_in)),
+            "Rbias": (kt * p.y_rbias[0].real, drain_current(gate_in)),
+            "Cex": (kt * p.y_cex[0].real, drain_current(gate_in, s)),
+            "gate resistance": (kt / p.r_gate[0], drain_current(gate_in, g)),
+            "Ls": (kt * p.y_ls[0].real, drain_current(s)),
+            "die": (p.drain_noise, drain_current(injection=1.0)),
+            "load": (kt * load.real, 1.0),
+        }
+        source = 4 * BOLTZMANN * T_SOURCE / RS * abs(drain_current(pad)) ** 2
+        shares = {name: density * abs(transfer) ** 2 / source for name, (density, transfer) in sources.items()}
+        if any(share < 0 for share in shares.values()):
+            raise ModelError(f"negative noise share: {shares}")
+        return 10 * math.log10(1 + sum(shares.values())), shares
 
     def stage_current(self, v):
         """Drain current at gate step v: the fit inside its window, the sweep beyond it."""
@@ -580,7 +636,7 @@ class Model:
 
 # Parameters from the block results
 
-def parameters(directory, top, vdd):
+def parameters(directory, top, vdd, temperature=300.15):
     ac = read_block(Path(directory, "model_ac.txt"),
                     [f"y_pad{index}" for index in range(len(PAD_BIASES))]
                     + ["y_xlsh", "y_xlg", "y_xls", "y_xld", "y_rgate", "y_cblk", "y_cex", "y_rbias", "y_tank",
@@ -595,6 +651,12 @@ def parameters(directory, top, vdd):
         if len(ac[name]) != 3 or abs(ac.vectors[ac.scale][1] / F0 - 2) > 1e-6:
             raise ModelError(f"model_ac.txt: {name} holds {len(ac[name])} frequencies, expected f0, 2 f0 and 3 f0")
         return np.asarray(ac[name][:2], dtype=complex)
+
+    # Drain noise of the powered die, gate and source shorted, read across 1 ohm
+    noise = read_block(Path(directory, "model_noise.txt"), ["onoise_spectrum"])
+    drain_noise = float(noise["onoise_spectrum"][0]) ** 2 / NOISE_SENSE_OHM**2
+    if not drain_noise > 0:
+        raise ModelError(f"model_noise.txt: drain noise {drain_noise:g} A^2/Hz is not positive")
 
     # Clamp C(V) from the unpowered pad
     pads = np.array([value(f"y_pad{index}") for index in range(len(PAD_BIASES))])
@@ -639,6 +701,11 @@ def parameters(directory, top, vdd):
         z_drain=1 / (value("y_tank") + value("y_xld") + 1j * OMEGA * wires["cw_d"]  # Ctank, Rdeq, Ld, cw_d,
                      + value("y_mix") + value("y_dd")),       # mixer input and M2's drain in parallel
         h_mix=value("h_mix"),                                 # v(gp) / v(in) of mixer_load at f0
+        y_tank=value("y_tank"),                               # lna_passives port d, Ctank and Rdeq
+        y_xld=value("y_xld"),                                 # xld line of lna_top, coil at f0
+        y_mix=value("y_mix"),                                 # mixer_load input at f0
+        drain_noise=drain_noise,                              # onoise^2 over 1 ohm, model_noise.txt
+        temperature=temperature,                              # corner temperature, SIGNOFF_TEMP
     )
     check_ranges(result)
     return result
@@ -692,6 +759,7 @@ def main(argv=None):
             netlist = os.environ["SIGNOFF_NETLIST"]
             corner = os.environ["SIGNOFF_CORNER"]
             vdd = float(os.environ["SIGNOFF_VDD"])
+            temperature = float(os.environ["SIGNOFF_TEMP"]) + 273.15
         except (KeyError, ValueError) as error:
             raise ModelError(f"signoff environment incomplete ({error})") from None
         root = Path.cwd()
@@ -711,7 +779,7 @@ def main(argv=None):
         bias = operating_point(logs["model_blocks"])
 
         # Fit and report the parameters
-        p = parameters(directory, top, vdd)
+        p = parameters(directory, top, vdd, temperature)
         model = Model(p)
         print(f"bias: vg {bias['vg_v']:.4f} V, id {bias['id_a'] * 1e3:.3f} mA, vcas {bias['vcas_v']:.4f} V")
         print(f"transconductor: a1 {p.a1:.5g} S, a2 {p.polynomial[2]:.5g} A/V^2, a3 {p.a3:.5g} A/V^3, a5 {p.a5:.5g} A/V^5")
@@ -732,10 +800,13 @@ def main(argv=None):
         gain = model.gain_db()
         p1db_model = model.p1db_dbm()
         iip3 = model.iip3_dbm()
+        noise, shares = model.noise_figure_db()
+        print("noise shares of F - 1: " + ", ".join(f"{name} {share:.3f}" for name, share in shares.items()))
         write_curve(directory / "model_curve.txt", model)
         print(f"gain_db = {gain:.3f}")
         print(f"p1db_in_dbm = {p1db_model:.3f}")
         print(f"iip3_dbm = {iip3:.3f}")
+        print(f"nf_db = {noise:.3f}")
 
         # Compare with the transistors at tt
         if corner == "tt":
