@@ -213,3 +213,62 @@ drawing the SCR.
        2.69 dB at tt and from 3.36 to 3.59 dB at slow_hot.
      - every row of ``signoff run signoff/lna.toml`` (extracted), first at the commit that
        added the resistor
+
+Model, crossings and datasheet plan
+-----------------------------------
+
+Findings 21 to 25 came from a review of the plan for the model, the crossings, the last circuit
+fault and the datasheet against the sign-off's rules and the project as drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - Only ``lna_die`` has a layout, so a model bench that listed ``esd_scr`` or ``lna_core``
+       would silently get their schematics: the clamp at 404 fF instead of 460 fF at tt, and a
+       core without its wiring capacitance.
+     - serious
+     - The ``model`` bench lists ``lna_die``, ``lna_passives`` and ``coil``, and every block
+       simulation drives the pins of ``lna_die`` itself.
+     - ``model`` bench in ``signoff run signoff/lna.toml``; its run notes list only ``coil``
+       and ``lna_passives`` as simulated from SPICE
+   * - 22
+     - A model that put the gate resistance in series with all of Ct would add 3 to 4 ohm to a
+       100 ohm loop, about 0.3 dB of gain and P1dB error, and the value could only be typed in.
+     - serious
+     - The model places it between ``gate_in`` and the die's ``g`` pin, in series with the
+       die's own admittance, and reads it and the wire loads from the element lines of
+       ``lna_top``, simulated at the corner (6.60 ohm at tt, 7.64 ohm at slow_hot).
+     - ``model`` bench and the ``model_p1db_error`` row
+   * - 23
+     - ``lna.p1db`` and a P1dB from a1 use different definitions (up to 0.25 dB apart), and a
+       bench that echoed ``lna.p1db`` would print a second ``p1db_in_dbm`` that signoff could
+       judge as the model's.
+     - serious
+     - At tt the bench evaluates the model at the seven step powers and passes both series
+       through ``lna.p1db.compression``; the transistors' figure is printed as
+       ``p1db_transistor_dbm``.
+     - ``model_p1db_error`` row
+   * - 24
+     - A fault aimed at ``spec:gain`` reruns only ``ac``, so it never shows that the model
+       reads the circuit, and ``p1db_model`` improves as gain falls.
+     - serious
+     - A project row ``model_gain`` (at least 14 dB at every corner) holds the model's gain,
+       and the fault ``tank_cap_tenth`` draws the tank capacitor of ``lna_passives`` at a
+       tenth of its side. Under it the model's gain is 10.8 dB at tt and 9.8 dB at slow_hot,
+       and the bench completes.
+     - ``tank_cap_tenth`` in ``signoff run signoff/lna.toml``
+   * - 25
+     - ``--at vdd`` stops at ``esd_ac``, which has no supply; ``--corner`` applies the tt-only
+       ``lsh_tuning`` row at every crossing, so the target would stop at its first miss; and a
+       pending row for a crossing miss fails the sign-off, which never runs the crossings.
+     - serious
+     - Every crossing is a corner of ``crossings/lna.toml``; ``scripts/crossings.py`` records
+       every figure and goes on past a miss; a crossing miss is a design note.
+     - crossings table in the design notes (``make crossings``)
