@@ -12,7 +12,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-from scipy import interpolate, optimize
+from scipy import optimize
 
 from lna import p1db, waveform
 
@@ -27,11 +27,12 @@ GATE_STEP = 0.01
 GATE_SPAN = 0.6
 FIT_WINDOW = 0.35
 FIT_RESIDUAL_LIMIT = 0.03
-DRAIN_GATE_SPAN = 0.5
-DRAIN_GATE_STEP = 0.05
-DRAIN_LOW = 0.2
-DRAIN_ABOVE_VDD = 2.0
-DRAIN_STEP = 0.1
+DRIVE_SMALL = 1e-3
+DRIVE_STEP = 0.025
+DRIVE_STEPS = 32
+DRIVE_CYCLES = 10
+DRIVE_WINDOW = 5
+DRIVE_MAX_STEP = 10e-12
 CYCLE_POINTS = 256
 DAMPING = 0.25
 CURVE_PINS = np.arange(-30.0, 0.0 + 0.25, 0.5)
@@ -190,29 +191,30 @@ def blocks_deck(header, netlist, bench_parts, top):
     return "\n".join(lines)
 
 
-def drain_grid(vdd):
-    return (np.round(np.arange(-DRAIN_GATE_SPAN, DRAIN_GATE_SPAN + 1e-9, DRAIN_GATE_STEP), 6),
-            np.round(np.arange(DRAIN_LOW, vdd + DRAIN_ABOVE_VDD + 1e-9, DRAIN_STEP), 6))
-
-
-def drain_deck(header, netlist, bench_parts, top, vdd):
+def drain_deck(header, netlist, bench_parts, top):
     ls = element(top, "xls", "lna_top")
-    gates, drains = drain_grid(vdd)
+    stop = ((DRIVE_STEPS + 1) * DRIVE_CYCLES + 0.1) / F0
+    level = f"floor(time * {F0:.10g} / {DRIVE_CYCLES})"
+    amplitude = f"({level} < 1 ? {DRIVE_SMALL:g} : {DRIVE_STEP:g} * min({level}, {DRIVE_STEPS}))"
+    load = "\n".join([element(top, "xld", "lna_top").line(["d_r", "vdd"], "r"),
+                      element(top, "cw_d", "lna_top").line(["d_r", "0"], "r"),
+                      "xpass_r 0 0 0 0 d_r vdd 0 lna_passives", "xmix_r d_r vddm mixer_load"])
     return "\n".join([
-        "lna model transconductor and cascode headroom", ".option num_threads=1",
+        "lna model transconductor and its compression at f0", ".option num_threads=1",
         f".include {header}", f".include {netlist}", f".include {bench_parts}", "",
-        "* supplies", "vdd vdd 0 {vdd}", "ven en 0 {vdd}", "vdv dv 0 dc 0", "",
-        "* input stage with its degeneration coil",
+        "* supplies", "vdd vdd 0 {vdd}", "ven en 0 {vdd}", "vddm vddm 0 {vdd}", "vdv dv 0 dc 0", "",
+        "* input stage with its degeneration coil, gate swept at dc",
         powered_die("k", "bgate_k g_k 0 v = v(vb_k) + v(dv)", "vd_k d_k 0 dc {vdd}", ls.line(["s_k", "0"], "k")),
-        "* one drain sweep a gate step",
-        "* A two-source dc sweep restarts from the far end of the drain range at every gate step and stalls at",
-        "* fast_cold, so the gate is stepped by alter instead.",
-        ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=10", "let index = 0",
-        f"foreach step {' '.join(f'{gate:g}' for gate in gates)}", "alter vdv dc = $step",
-        f"dc vd_k {drains[0]:g} {drains[-1] + DRAIN_STEP / 2:g} {DRAIN_STEP:g}",
-        "let id_drain = -i(vd_k)", "wrdata model_drain_{$&index}.txt id_drain", "let index = index + 1", "end",
+        "* input stage in lna_top's drain load, gate stepped in amplitude at f0",
+        "* The gate-source swing is held sinusoidal, because the 2 f0 swing of the source pin depends on the",
+        "* whole input network, which the model folds back itself.",
+        powered_die("r", f"bgate_r g_r 0 v = v(vb_r) + {amplitude} * sin({2 * math.pi * F0:.10g} * time)",
+                    load, "vs_r s_r 0 dc 0"),
+        ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=10",
         "* gate sweep at vdd", f"dc vdv {-GATE_SPAN} {GATE_SPAN + GATE_STEP / 2} {GATE_STEP}",
         "let id_gate = -i(vd_k)", "wrdata model_gate.txt id_gate",
+        "* amplitude steps", f"tran {DRIVE_MAX_STEP:g} {stop:.6e} 0 {DRIVE_MAX_STEP:g}",
+        "let vgs_r = v(g_r) - v(s_r)", "let vd_r = v(d_r)", "wrdata model_drive.txt vgs_r vd_r",
         ".endc", ".end", ""])
 
 
@@ -304,33 +306,41 @@ def fit_transconductor(dv, current, window=FIT_WINDOW):
     return coefficients
 
 
-class Headroom:
-    """Cascode current at a drain voltage over its current at vdd, for the same gate step."""
+class Stage:
+    """Drain swing over gate-source swing at f0, against its small-signal value, by gate-source amplitude."""
 
-    def __init__(self, gates, drains, current, vdd):
-        current = np.asarray(current, dtype=float)
-        if current.size != gates.size * drains.size:
-            raise ModelError(f"drain sweep holds {current.size} points, expected {gates.size} by {drains.size}")
-        table = current.reshape(gates.size, drains.size)
-        at_vdd = np.array([np.interp(vdd, drains, row) for row in table])
-        if np.any(at_vdd <= 0):
-            raise ModelError("drain sweep carries no current at vdd for some gate step")
-        self.gates, self.drains = gates, drains
-        self.ratio = interpolate.RegularGridInterpolator((gates, drains), table / at_vdd[:, None])
+    def __init__(self, vgs, drain):
+        vgs = np.asarray(vgs, dtype=float)
+        gain = np.asarray(drain, dtype=float) / vgs
+        if np.any(np.diff(vgs) <= 0):
+            raise ModelError(f"drive steps do not rise in gate-source swing: {np.round(vgs, 4)}")
+        if not np.all(gain > 0):
+            raise ModelError(f"drive steps give no drain swing: {np.round(gain, 4)}")
+        self.vgs = vgs
+        self.ratio = gain / gain[0]
 
-        # Take out the output conductance at the bias, which the drain admittance already holds
-        step = drains[1] - drains[0]
-        self.slope = float(np.diff(self.ratio([[0.0, vdd - step / 2], [0.0, vdd + step / 2]]))[0] / step)
-        self.vdd = vdd
+    def covers(self, vgs_amp):
+        return vgs_amp <= self.vgs[-1]
 
-    def covers(self, gate_amp, drain_low, drain_high):
-        return gate_amp <= self.gates[-1] and drain_low >= self.drains[0] and drain_high <= self.drains[-1]
+    def __call__(self, vgs_amp):
+        # Hold the last step beyond the table, so the curve stays bounded; covers() tells the points apart.
+        return float(np.interp(vgs_amp, self.vgs, self.ratio))
 
-    def __call__(self, gate, drain):
-        # Hold the edge of the table beyond it, so the curve stays bounded; covers() tells the points apart.
-        gate = np.clip(gate, self.gates[0], self.gates[-1])
-        drain = np.clip(drain, self.drains[0], self.drains[-1])
-        return self.ratio(np.column_stack([gate, drain])) - self.slope * (drain - self.vdd)
+
+def drive_steps(directory):
+    """Gate-source and drain amplitudes at f0 over the last cycles of each drive step."""
+    data = read_block(Path(directory, "model_drive.txt"), ["vgs_r", "vd_r"], min_rows=100)
+    time = data.vectors[data.scale]
+    vgs, drain = [], []
+    for index in range(DRIVE_STEPS + 1):
+        stop = (index + 1) * DRIVE_CYCLES / F0
+        window = (stop - DRIVE_WINDOW / F0, stop)
+        try:
+            vgs.append(p1db.fundamental(time, data["vgs_r"], F0, *window, label=f"drive step {index} vgs"))
+            drain.append(p1db.fundamental(time, data["vd_r"], F0, *window, label=f"drive step {index} drain"))
+        except p1db.MeasureError as error:
+            raise ModelError(f"model_drive.txt: {error}") from None
+    return np.array(vgs), np.array(drain)
 
 
 # Nonlinear describing functions
@@ -410,9 +420,8 @@ def source_peak(pin_dbm, rs=RS):
 @dataclass
 class Parameters:
     polynomial: np.ndarray
-    fit_window: float
     gate_sweep: tuple
-    headroom: Headroom
+    stage: Stage
     vdd: float
     pad_capacitance: np.ndarray
     pad_conductance: np.ndarray
@@ -551,22 +560,26 @@ class Model:
             raise ModelError(f"negative noise share: {shares}")
         return 10 * math.log10(1 + sum(shares.values())), shares
 
-    def stage_current(self, v):
-        """Drain current at gate step v: the fit inside its window, the sweep beyond it."""
-        p = self.p
-        fitted = np.polynomial.polynomial.polyval(v, p.polynomial)
-        swept = np.interp(v, *p.gate_sweep)
-        return np.where(np.abs(v) <= p.fit_window, fitted, swept)
+    def fundamental_gm(self, vgs_amp):
+        """Fundamental drain current over gate-source amplitude."""
+        return self.p.a1 * self.p.stage(vgs_amp)
 
-    def fundamental_gm(self, vgs_amp, drain_amp):
-        """Fundamental drain current over gate amplitude, with the drain in antiphase."""
-        if vgs_amp == 0:
-            return self.p.a1
+    def second_order(self, vgs_amp):
+        """Mixing gain a2 and 2 f0 current a2 / 2 of the swept stage, as describing functions of the swing.
+
+        The first harmonic of the swept gm over 2 A, and the second harmonic of the swept current over A^2,
+        both fall from a2 and a2 / 2 as the swing reaches the curve's bends.
+        """
+        p = self.p
+        if vgs_amp < 1e-6:
+            return p.polynomial[2], p.polynomial[2] / 2
+        gates, current = p.gate_sweep
         phase = 2 * math.pi * (np.arange(CYCLE_POINTS) + 0.5) / CYCLE_POINTS
-        gate = vgs_amp * np.cos(phase)
-        drain = self.p.vdd - drain_amp * np.cos(phase)
-        current = self.stage_current(gate) * self.p.headroom(gate, drain)
-        return 2.0 / CYCLE_POINTS * np.sum(current * np.cos(phase)) / vgs_amp
+        swing = min(vgs_amp, gates[-1]) * np.cos(phase)
+        slope = np.interp(swing, gates, np.gradient(current, gates))
+        mixing = 2.0 / CYCLE_POINTS * np.sum(slope * np.cos(phase)) / (2 * vgs_amp)
+        second = 2.0 / CYCLE_POINTS * np.sum(np.interp(swing, gates, current) * np.cos(2 * phase)) / vgs_amp**2
+        return mixing, second
 
     def evaluate(self, pin_dbm, iterations=1000):
         """Large-signal fundamental by fixed-point iteration on the gate, pad and drain amplitudes."""
@@ -577,18 +590,19 @@ class Model:
         c1 = p.pad_capacitance[1]
         for _ in range(iterations):
             # Fold the second harmonic back through a2 and the clamp's c1
-            compression = self.fundamental_gm(vgs_amp, drain_amp) / p.a1
-            folded = p.polynomial[2] * np.conj(held) * second
+            compression = self.fundamental_gm(vgs_amp) / p.a1
+            mixing, square = self.second_order(vgs_amp)
+            folded = mixing * np.conj(held) * second
             pad_folded = -1j * OMEGA * c1 / 2 * np.conj(pad) * pad_second
             nodes, drain = self.input_network(compression, pad_capacitance(p.pad_capacitance, pad_amp),
                                               peak / RS, folded, pad_injection=pad_folded)
             vgs, pad = nodes[3] - nodes[4], nodes[0]
 
             # Drive 2 f0 from the squares of the gate and pad swings
-            # The gate swing is held to the swept span here, because a2 alone grows without bound past it and the
-            # iteration then runs away; points past the span are marked outside and never give the P1dB.
-            held = vgs * min(1.0, p.headroom.gates[-1] / max(abs(vgs), 1e-30))
-            harmonic, _ = self.input_network(1.0, p.pad_capacitance[0], 0.0, p.polynomial[2] * held**2 / 2, 1,
+            # The gate swing is held to the driven span here, so the iteration cannot run away past it; points
+            # past the span are marked outside and never give the P1dB.
+            held = vgs * min(1.0, p.stage.vgs[-1] / max(abs(vgs), 1e-30))
+            harmonic, _ = self.input_network(1.0, p.pad_capacitance[0], 0.0, square * held**2, 1,
                                              -2j * OMEGA * c1 / 4 * pad**2)
             second, pad_second = harmonic[3] - harmonic[4], harmonic[0]
 
@@ -602,7 +616,7 @@ class Model:
         else:
             raise ModelError(f"model does not converge at {pin_dbm:g} dBm")
         out = drain_amp * abs(p.h_mix)
-        inside = p.headroom.covers(vgs_amp, p.vdd - drain_amp, p.vdd + drain_amp)
+        inside = p.stage.covers(vgs_amp)
         return Point(pin_dbm, 20 * math.log10(out / (peak / 2)), vgs_amp, pad_amp, drain_amp, inside)
 
     def p1db_dbm(self):
@@ -662,13 +676,6 @@ def parameters(directory, top, vdd, temperature=300.15):
     pads = np.array([value(f"y_pad{index}") for index in range(len(PAD_BIASES))])
     gate_steps = gate.vectors[gate.scale]
     polynomial = fit_transconductor(gate_steps, gate["id_gate"])
-    gates, drains = drain_grid(vdd)
-    drain_current = []
-    for index in range(gates.size):
-        sweep = read_block(Path(directory, f"model_drain_{index}.txt"), ["id_drain"], min_rows=drains.size)
-        if sweep.vectors[sweep.scale].size != drains.size or not np.allclose(sweep.vectors[sweep.scale], drains):
-            raise ModelError(f"model_drain_{index}.txt does not follow the drain grid that its deck asked for")
-        drain_current.append(sweep["id_drain"])
 
     # Wire loads as lna_top places them
     wires = {name: spice_number(element(top, name, "lna_top").rest[0])
@@ -678,9 +685,8 @@ def parameters(directory, top, vdd, temperature=300.15):
 
     result = Parameters(
         polynomial=polynomial,                                # id(vg0 + v) fit, model_gate.txt (gate sweep, Ls)
-        fit_window=FIT_WINDOW,                                # gate steps that the fit holds to
-        gate_sweep=(gate_steps, gate["id_gate"]),             # swept current, beyond the fit window
-        headroom=Headroom(gates, drains, np.concatenate(drain_current), vdd),  # id(v, vd) / id(v, vdd), model_drain_*
+        gate_sweep=(gate_steps, gate["id_gate"]),             # swept current, model_gate.txt
+        stage=Stage(*drive_steps(directory)),                 # |vd / vgs| at f0 per drive step, model_drive.txt
         vdd=vdd,                                              # corner supply, SIGNOFF_VDD
         pad_capacitance=fit_capacitance(np.array(PAD_BIASES), pads),  # Im(Ypad) / omega at each bias, quadratic
         pad_conductance=both(f"y_pad{PAD_BIASES.index(0.0)}").real,  # Re(Ypad) at 0 V
@@ -769,7 +775,7 @@ def main(argv=None):
         # Simulate the blocks, and the transistors at tt
         parts = Path(args.bench_parts).resolve()
         decks = {"model_blocks": blocks_deck(header, netlist, parts, top),
-                 "model_drain": drain_deck(header, netlist, parts, top, vdd)}
+                 "model_drain": drain_deck(header, netlist, parts, top)}
         if corner == "tt":
             settings = transient_parameters(args.p1db_bench)
             decks["model_p1db"] = transient_deck(header, netlist, args.p1db_bench, root)
