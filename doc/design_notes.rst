@@ -358,3 +358,56 @@ transistors: 13.9 % with ss and low passives and 11.0 % with ff and high passive
 (7.98 to 10.54 nH implied), so no fixed coil can meet 5 % across the range. The match holds
 at both crossings (S11 of -18.4 and -21.9 dB), so the coil stays tuned to the nominal junction
 and the row stays at tt. A trimmable shunt element would be the only fix, and none is planned.
+
+Model compression at RF
+-----------------------
+
+The first model took the stage's compression from DC sweeps of ``lna_die``: a gate sweep
+through Ls fitted with a1 to a5, and a drain sweep at each gate step for the cascode's headroom.
+Its P1dB at tt was -7.15 dBm against -8.11 dBm from the transistors, an error of 0.96 dB, and at
+every step it compressed about 30 % less than the transistors. A copy of the seven-step transient
+with the inner nodes saved showed where. The DC shifts within a step stay under 2.6 mV, the
+mixer input and M2 stay linear within 0.05 dB, and the model's input network reproduces the
+measured gate swing within 4 % once it is given the measured compression. M1's own current over
+its gate swing falls by 3.02 dB from the first step to the last, where the quasi-static model
+gives 1.78 dB. The extraction holds 62 fF from the drain to the cascode node and 61 fF from the
+source to it, so at 2.44 GHz the cascode node swings 1.12 times vgs in near antiphase, and M1
+reaches triode on the gate peaks. No DC sweep can see that.
+
+The model now drives a second instance of the die at 2.44 GHz, with its gate stepped in
+amplitude and its drain in the load that ``lna_top`` places (Ld, the tank of ``lna_passives``,
+the wire load and the mixer input), and takes the stage's compression from the drain swing over
+the gate-source swing at each step. The second-harmonic fold uses the describing functions of
+the swept DC curve in place of the small-signal a2. The attempts at tt, each a ``signoff sim`` of
+the ``model`` bench on a scratch copy of the model, extracted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Model P1dB at the steps
+     - Error
+   * - DC sweeps with the headroom table (first model)
+     - -7.15 dBm
+     - 0.96 dB
+   * - f0 drive of the die, small-signal a2 in the fold
+     - -8.41 dBm
+     - 0.30 dB
+   * - f0 drive and the swept curve's fold
+     - -8.02 dBm
+     - 0.09 dB
+
+The two-tone IIP3 still comes from a1 and a3 of the DC gate sweep, referred to the source
+through the small-signal input network, so it leaves out the mechanism above. At tt it lies
+11.6 dB above the model's P1dB, where a pure cubic gives 9.6 dB, so it is likely optimistic by
+about 2 dB. The row is a stretch row with over 7 dB of margin at its worst corner.
+
+Simulator traps in the model bench
+----------------------------------
+
+Three ngspice traps were met while writing the model's block simulations. ``ac lin 2 f1 f2``
+returns a single point, so the admittances are taken with ``ac lin 3`` from f0 to 3 f0. A
+two-source ``dc`` sweep of the powered die restarts from the far end of the inner sweep at every
+outer step and stalled at fast_cold for over 100 s, so the model steps the outer source with
+``alter`` in a loop. The operating point of the unpowered pad at +-0.5 V stalled at slow_hot, so
+the clamp's C(V) is fitted from -0.3 to +0.3 V.
