@@ -408,6 +408,6 @@ Simulator traps in the model bench
 Three ngspice traps were met while writing the model's block simulations. ``ac lin 2 f1 f2``
 returns a single point, so the admittances are taken with ``ac lin 3`` from f0 to 3 f0. A
 two-source ``dc`` sweep of the powered die restarts from the far end of the inner sweep at every
-outer step and stalled at fast_cold for over 100 s, so the model steps the outer source with
-``alter`` in a loop. The operating point of the unpowered pad at +-0.5 V stalled at slow_hot, so
+outer step and stalled at fast_cold for over 100 s. The first model stepped the outer source
+with ``alter`` in a loop instead, and the present one needs no two-source sweep. The operating point of the unpowered pad at +-0.5 V stalled at slow_hot, so
 the clamp's C(V) is fitted from -0.3 to +0.3 V.
