@@ -190,7 +190,8 @@ drawing the SCR.
      - serious
      - ``noise`` sweeps and writes its curve, ``hbm`` writes its waveforms, and the model
        bench writes its curve.
-     - not built yet; ``datasheet`` stands in ``signoff/pending``
+     - the curves of ``doc/datasheet.rst``, each drawn by ``scripts/datasheet.py`` from the
+       run folders of ``signoff run signoff/lna.toml``
    * - 19
      - Found while drawing ``esd_scr``: the plan's only N+ in the substrate is the strip on
        ``nw``, so the drawn structure is a diode-triggered PNP with no NPN emitter and can't

@@ -82,6 +82,18 @@ holds capacitance only, so `lna_top` and `lna_top_noesd` carry M1's gate resista
 estimate from the drawing, 6.6 ohm in series with the die's `g` pin (`doc/design_notes.rst`,
 "Gate resistance of M1").
 
+## Model
+
+`lna/model.py` is the amplifier's behavioural model, and the `model` bench runs it at every
+corner. It simulates the pins of the extracted `lna_die` at the corner (the pad's C(V) unpowered,
+the gate, source and drain admittances and the drain noise with the bias running, a DC gate sweep
+through Ls, and a 2.44 GHz drive of the gate into the drain load of `lna_top`), reads the
+element lines of `lna_top`, and solves the input network, the transconductor and the loaded
+stage with describing functions. It prints the gain, noise figure, input 1 dB compression and
+two-tone IIP3. At tt it also runs the seven-step transient of the transistors and compares the
+two compression points through the same measure. `doc/datasheet.rst` gives its figures at the
+four corners.
+
 ## Set-up
 
 The project needs ngspice, Magic, netgen and KLayout, the SKY130 PDK under `$PDK_ROOT` and the
@@ -94,16 +106,25 @@ You need two commands:
     make sim      # every bench at one corner (CORNER=tt by default), on the extracted core
     make test     # gm/ID tables, Python tests, the layout and its extraction, then signoff run on each configuration
 
+Targets outside `make test`:
+
+    make crossings    # ac, noise, sparam, esd_ac and standby at the crossings of the ranges
+    make datasheet    # plots and the row table of doc/datasheet.rst, from the last sign-off runs
+    make touchstone   # build/touchstone/lna_CORNER.s2p at the four corners
+    make layout-png   # doc/lna_die_layout.png, through KLayout's Python module
+    make hbm          # the discharge bench at every corner
+
 `make test` creates a Python environment in `.venv` with the packages of `requirements.txt`.
 `.ci/run` installs the system packages and then calls `make test`.
 
 ## Results
 
-The figures below come from `signoff run signoff/lna.toml` at the commit that added M1's
-gate resistance to `lna_top` (`build/signoff/lna/spec/table.md` holds the full table). They are
-on the extracted `lna_die` with the lumped coils, the schematic `lna_passives`, the estimated
-wire loads of `lna_top` and the estimated gate resistance of M1, which is why `signoff` marks
-the rows "on the schematic". The model is not built yet, so no figure comes from it.
+The figures below come from `signoff run signoff/lna.toml` and `signoff run signoff/core.toml`
+at commit fc483d4, and both runs end `SIGNOFF PASS`. The transistor rows are on the extracted
+`lna_die` with the lumped coils, the schematic `lna_passives`, the estimated wire loads of
+`lna_top` and the estimated gate resistance of M1, which is why `signoff` marks them "on the
+schematic". The model rows come from `lna/model.py` through the `model` bench.
+`doc/datasheet.rst` gives the same rows with their curves.
 
 | Row | Limit | tt | Worst corner | Worst |
 |---|---|---|---|---|
@@ -113,6 +134,10 @@ the rows "on the schematic". The model is not built yet, so no figure comes from
 | S11, 2.40 to 2.48 GHz | at most -9 dB | -25.4 dB | fast_cold | -17.0 dB |
 | Rollett K, 0.1 to 20 GHz | above 1 | 18.0 | fast_cold | 15.2 |
 | Input 1 dB compression | at least -20 dBm | -8.1 dBm | tt only | |
+| Input 1 dB compression on the model | at least -20 dBm | -8.4 dBm | slow_cold | -12.7 dBm |
+| Model against transistors, input 1 dB compression | within 1 dB | 0.09 dB | tt only | |
+| Two-tone IIP3 on the model (stretch) | at least -10 dBm | 3.3 dBm | slow_hot | -2.2 dBm |
+| Voltage gain on the model (project row) | at least 14 dB | 19.36 dB | slow_hot | 18.38 dB |
 | Standby current at 1.98 V, 125 C | at most 30 uA | 2.7 uA | fast_cold | 10.6 uA |
 | Supply power | at most 16 mW | 8.5 mW | tt only | |
 | Supply power over 20 mismatch samples | at most 16 mW | | tt | 9.4 mW |
@@ -131,6 +156,8 @@ prints that list before the sign-off.
 
 ## Documents
 
+- `doc/datasheet.rst` is the datasheet: pins, operating range, every row with its figure at tt
+  and at the worst corner, the model's figures and the main curves.
 - `doc/design_review.rst` holds the faults found in the plan, with their fixes and the rows
   that cover them.
 - `doc/design_notes.rst` holds each design failure met so far, with its cause and fix.
