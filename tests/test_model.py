@@ -102,3 +102,42 @@ def test_lna_top_elements_read():
     assert top["xrgate_poly"].rest[0] == "sky130_fd_pr__res_generic_po"
     with pytest.raises(model.ModelError, match="no element"):
         model.element(top, "cw_missing", "lna_top")
+
+
+def lossless_input(temperature, pad_resistance):
+    """Input network whose only noisy parts are the source and a resistor from pad to ground."""
+    omega = model.OMEGA * np.array([1, 2])
+
+    def inductor(henry):
+        return 1 / (1j * omega * henry)
+
+    def capacitor(farad):
+        return 1j * omega * farad
+
+    gm, cgs = 0.05, 400e-15
+    core = np.array([[[capacitor(cgs)[k], -capacitor(cgs)[k]],
+                      [-capacitor(cgs)[k] - gm, capacitor(cgs)[k] + gm]] for k in range(2)])
+    return model.Parameters(
+        polynomial=np.array([4e-3, gm, 0.0, -0.05, 0.0, 0.0]), gate_sweep=(np.array([-0.1, 0.1]), np.zeros(2)),
+        stage=model.Stage([0.01, 0.5], [0.1, 4.0]), vdd=1.8,
+        pad_capacitance=np.array([400e-15, 0.0, 0.0]), pad_conductance=np.zeros(2),
+        y_lsh=inductor(9e-9) + 1 / pad_resistance, y_lg=inductor(8e-9), y_ls=inductor(0.7e-9),
+        y_cblk=capacitor(5e-12), y_cex=capacitor(200e-15), y_rbias=np.zeros(2, dtype=complex),
+        r_gate=np.full(2, 1e-6), y_core=core, y_drain_core=np.array([[gm, -gm]] * 2, dtype=complex),
+        c_pad_wire=20e-15, c_a_wire=10e-15, c_gate_wire=15e-15, c_source_wire=10e-15,
+        z_drain=100.0, h_mix=0.9, y_tank=0j, y_xld=0j, y_mix=0j, drain_noise=0.0, temperature=temperature)
+
+
+@pytest.mark.parametrize("temperature, expected_db", [(290.0, 10 * math.log10(2)), (580.0, 10 * math.log10(3))])
+def test_noise_of_a_matched_pad_resistor(temperature, expected_db):
+    print(f"50 ohm from pad to ground at {temperature:g} K, every other part lossless")
+    found, shares = model.Model(lossless_input(temperature, model.RS)).noise_figure_db()
+    print(f"NF {found:.4f} dB, expected {expected_db:.4f} dB; shares {shares}")
+    assert abs(found - expected_db) < 0.01
+
+
+def test_noise_of_a_lossless_input_is_zero():
+    print("pad resistor far above the source, every other part lossless")
+    found, _ = model.Model(lossless_input(290.0, 1e12)).noise_figure_db()
+    print(f"NF {found:.5f} dB")
+    assert abs(found) < 0.01
