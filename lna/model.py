@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize
 
-from lna import p1db, waveform
+from lna import fingers, p1db, waveform
 
 F0 = 2.44e9
 RS = 50.0
@@ -51,14 +51,11 @@ class ModelError(ValueError):
 
 # Netlist reading
 
-SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-
-
 def spice_number(token):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", token.strip().lower())
-    if not match:
-        raise ModelError(f"'{token}' is not a SPICE number")
-    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+    try:
+        return fingers.number(token.strip())
+    except ValueError:
+        raise ModelError(f"'{token}' is not a SPICE number") from None
 
 
 @dataclass
@@ -403,10 +400,6 @@ def iip3_amplitude(a1, a3):
     return math.sqrt(4 / 3 * abs(a1 / a3))
 
 
-def model_iip3_v(p):
-    return iip3_amplitude(p.a1, p.a3)
-
-
 def dbm(source_peak, rs=RS):
     return 10 * math.log10(source_peak**2 / (8 * rs) / 1e-3)
 
@@ -631,8 +624,8 @@ class Model:
                 pin = optimize.brentq(drop, before, after, xtol=1e-4)
                 point = self.evaluate(pin)
                 if not point.inside:
-                    raise ModelError(f"at the model's P1dB ({pin:.2f} dBm) the gate swing {point.vgs:.3f} V or the "
-                                     f"drain swing {point.drain:.3f} V leaves the simulated range")
+                    raise ModelError(f"at the model's P1dB ({pin:.2f} dBm) the gate swing {point.vgs:.3f} V leaves "
+                                     f"the driven range")
                 return pin
         raise ModelError("model gain never falls 1 dB below its small-signal value up to 10 dBm")
 
@@ -798,7 +791,7 @@ def main(argv=None):
             alone = f"P1dB {p1db_amplitude(p.a1, p.a3, p.a5):.3f} V"
         except ModelError:
             alone = "no 1 dB compression from a1, a3 and a5 alone"
-        print(f"transconductor alone, in gate swing: IIP3 {model_iip3_v(p):.3f} V, {alone}")
+        print(f"transconductor alone, in gate swing: IIP3 {iip3_amplitude(p.a1, p.a3):.3f} V, {alone}")
         print(f"real part of the input, gm Ls / Ct: "
               f"{p.a1 * (1 / p.y_ls[0]).imag / OMEGA / ((p.y_core[0, 0, 0] + p.y_cex[0]).imag / OMEGA):.1f} ohm")
 
