@@ -222,8 +222,8 @@ the pad) carry estimated wire loads of 10 to 20 fF, since the coils and passives
 Protection
 ----------
 
-The human-body-model rows are reported only. The bench discharges 100 pF at 2 kV through
-1.5 kohm into the unpowered IP in four modes, at a 2 ns and a 10 ns rise. At a 10 ns rise the
-pad stays under 5 V in every mode. At a 2 ns rise, which the standard allows, the shunt coil's
-L dI/dt takes the pad to about 11 V in the ND mode. The table above gives each mode's larger
-peak.
+The human-body-model rows are reported only (``hbm`` bench in the same run, extracted). The
+bench discharges 100 pF at 2 kV through 1.5 kohm into the unpowered IP in four modes, at a 2 ns
+and a 10 ns rise. At a 10 ns rise the pad stays under 5 V in every mode. At a 2 ns rise, which
+the standard allows, the shunt coil's L dI/dt takes the pad to about 11 V in the ND mode. The
+table above gives each mode's larger peak.

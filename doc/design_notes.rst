@@ -364,7 +364,8 @@ Model compression at RF
 
 The first model took the stage's compression from DC sweeps of ``lna_die``: a gate sweep
 through Ls fitted with a1 to a5, and a drain sweep at each gate step for the cascode's headroom.
-Its P1dB at tt was -7.15 dBm against -8.11 dBm from the transistors, an error of 0.96 dB, and at
+Its P1dB at tt was -7.15 dBm (model) against -8.11 dBm from the transistors (extracted), an
+error of 0.96 dB, in ``signoff run signoff/lna.toml`` at the commit that added the model, and at
 every step it compressed about 30 % less than the transistors. A copy of the seven-step transient
 with the inner nodes saved showed where. The DC shifts within a step stay under 2.6 mV, the
 mixer input and M2 stay linear within 0.05 dB, and the model's input network reproduces the
@@ -379,7 +380,8 @@ amplitude and its drain in the load that ``lna_top`` places (Ld, the tank of ``l
 the wire load and the mixer input), and takes the stage's compression from the drain swing over
 the gate-source swing at each step. The second-harmonic fold uses the describing functions of
 the swept DC curve in place of the small-signal a2. The attempts at tt, each a ``signoff sim`` of
-the ``model`` bench on a scratch copy of the model, extracted:
+the ``model`` bench on a scratch copy of the model, model figures against the extracted
+transistors' -8.11 dBm:
 
 .. list-table::
    :header-rows: 1
@@ -399,7 +401,8 @@ the ``model`` bench on a scratch copy of the model, extracted:
 
 The two-tone IIP3 still comes from a1 and a3 of the DC gate sweep, referred to the source
 through the small-signal input network, so it leaves out the mechanism above. At tt it lies
-11.6 dB above the model's P1dB, where a pure cubic gives 9.6 dB, so it is likely optimistic by
+11.6 dB above the model's P1dB (3.26 against -8.37 dBm, model, ``signoff run
+signoff/lna.toml`` at fc483d4), where a pure cubic gives 9.6 dB, so it is likely optimistic by
 about 2 dB. The row is a stretch row with over 7 dB of margin at its worst corner.
 
 Simulator traps in the model bench
