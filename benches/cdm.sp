@@ -24,7 +24,7 @@ charged-device-model discharge
 
 * unpowered amplifier
 * Every pin but the pad belongs to the charged body, so each floats on vss through 1 Gohm.
-xdut rfin rfout vdd vss en iref nw lna_top
+xdut rfin rfout vdd vss en iref nw vss vss lna_top
 ren en vss 1g
 riref iref vss 1g
 rrfout rfout vss 1g

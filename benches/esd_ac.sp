@@ -4,11 +4,11 @@ lna_die pad capacitance and shunt coil
 
 * unpowered core, pad at 0 V
 * Every other pin is grounded and nw is open, as in use
-xdie pad 0 0 0 0 0 0 nw 0 0 lna_die
+xdie pad 0 0 0 0 0 0 0 0 nw 0 0 lna_die
 vpad pad 0 dc 0 ac 1
 
 * unpowered top level, for the value of its shunt coil
-xdut rfin rfout 0 0 0 0 nwtop lna_top
+xdut rfin rfout 0 0 0 0 nwtop 0 0 lna_top
 rfin rfin 0 50
 
 .control

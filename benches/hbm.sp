@@ -11,7 +11,7 @@ human-body-model discharge
 .param polarity=1 rvss=1m rvdd=1g lhbm=8.904u
 
 * unpowered amplifier
-xdut rfin rfout vdd vss en iref nw lna_top
+xdut rfin rfout vdd vss en iref nw vss vss lna_top
 ren en 0 1g
 riref iref 0 1g
 rrfout rfout 0 1g

@@ -10,17 +10,23 @@ vmix vddm 0 {vdd}
 viref vsupi 0 {vdd}
 ven en 0 {vdd}
 
+* mode pins
+* lowgain and lowpower are deck parameters of 0 or 1, so that every mode runs this same deck
+.param lowgain=0 lowpower=0
+vlowgain lowgain 0 {lowgain*vdd}
+vlowpower lowpower 0 {lowpower*vdd}
+
 * with pad protection, source at 290 K
 vs1 vsrc1 0 dc 0 ac 1
 rs1 vsrc1 rfin1 50 temp=16.85
-xdut1 rfin1 rfout1 vdd 0 en iref1 nw lna_top
+xdut1 rfin1 rfout1 vdd 0 en iref1 nw lowgain lowpower lna_top
 xmix1 rfout1 vddm mixer_load
 xiref1 iref1 vsupi iref_source
 
 * without pad protection, same source and load
 vs2 vsrc2 0 dc 0 ac 1
 rs2 vsrc2 rfin2 50 temp=16.85
-xdut2 rfin2 rfout2 vdd 0 en iref2 lna_top_noesd
+xdut2 rfin2 rfout2 vdd 0 en iref2 lowgain lowpower lna_top_noesd
 xmix2 rfout2 vddm mixer_load
 xiref2 iref2 vsupi iref_source
 

@@ -30,6 +30,12 @@ vmix vddm 0 {vdd}
 viref vsupi 0 {vdd}
 ven en 0 {vdd}
 
+* mode pins
+* lowgain and lowpower are deck parameters of 0 or 1, so that every mode runs this same deck
+.param lowgain=0 lowpower=0
+vlowgain lowgain 0 {lowgain*vdd}
+vlowpower lowpower 0 {lowpower*vdd}
+
 * one 50 ohm source for both tones
 * The burst is a tone from tburst less the same tone from tburst + lburst, a whole number of cycles later, so the
 * two cancel after the burst.
@@ -39,7 +45,7 @@ vburst_off burst_off 0 0 sin(0 {-aburst} {fburst} {tburst + lburst} 0 0)
 rs vsrc rfin 50
 
 * amplifier, mixer load and reference
-xdut rfin rfout vdd 0 en iref nw lna_top
+xdut rfin rfout vdd 0 en iref nw lowgain lowpower lna_top
 xmix rfout vddm mixer_load
 xiref irefsrc vsupi iref_source
 vsense irefsrc iref 0

@@ -9,6 +9,12 @@ vmix vddm 0 {vdd}
 viref vsupi 0 {vdd}
 ven en 0 {vdd}
 
+* mode pins
+* lowgain and lowpower are deck parameters of 0 or 1, so that every mode runs this same deck
+.param lowgain=0 lowpower=0
+vlowgain lowgain 0 {lowgain*vdd}
+vlowpower lowpower 0 {lowpower*vdd}
+
 * stepped carrier
 * Seven 2 dB steps of 20 cycles from -18 dBm available. The stage compresses by 1 dB near
 * -8.5 dBm at tt, between the fifth and sixth steps, and the first step is compressed by
@@ -20,7 +26,7 @@ bsrc vsrc 0 v = (time >= t0 ? 1 : 0) * amp0 * pow(10, min(floor((time - t0)*f0/c
 rs vsrc rfin 50
 
 * amplifier and mixer load
-xdut rfin rfout vdd 0 en iref nw lna_top
+xdut rfin rfout vdd 0 en iref nw lowgain lowpower lna_top
 xmix rfout vddm mixer_load
 xiref irefsrc vsupi iref_source
 vsense irefsrc iref 0

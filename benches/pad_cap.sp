@@ -3,7 +3,7 @@ lna_die pad capacitance
 
 * unpowered core, pad at 0 V
 * Every other pin is grounded and nw is open, as in use
-xdie pad 0 0 0 0 0 0 nw 0 0 lna_die
+xdie pad 0 0 0 0 0 0 0 0 nw 0 0 lna_die
 vpad pad 0 dc 0 ac 1
 
 .control

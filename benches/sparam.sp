@@ -8,10 +8,16 @@ vdd vdd 0 {vdd}
 viref vsupi 0 {vdd}
 ven en 0 {vdd}
 
+* mode pins
+* lowgain and lowpower are deck parameters of 0 or 1, so that every mode runs this same deck
+.param lowgain=0 lowpower=0
+vlowgain lowgain 0 {lowgain*vdd}
+vlowpower lowpower 0 {lowpower*vdd}
+
 * ports
 * rfin sits at ground through Lsh, so its port needs no block
 vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
-xdut rfin rfout vdd 0 en iref nw lna_top
+xdut rfin rfout vdd 0 en iref nw lowgain lowpower lna_top
 xiref irefsrc vsupi iref_source
 vsense irefsrc iref 0
 

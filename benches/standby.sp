@@ -16,7 +16,7 @@ ren endrv en 1k
 * amplifier and its loads
 vs vsrc 0 0
 rs vsrc rfin 50
-xdut rfin rfout vdd 0 en iref nw lna_top
+xdut rfin rfout vdd 0 en iref nw lowgain lowpower lna_top
 xmix rfout vddm mixer_load
 xiref irefsrc vsupi iref_source
 vsense irefsrc iref 0

@@ -10,6 +10,12 @@ vmix vddm 0 {vdd}
 viref vsupi 0 {vdd}
 ven en 0 {vdd}
 
+* mode pins
+* lowgain and lowpower are deck parameters of 0 or 1, so that every mode runs this same deck
+.param lowgain=0 lowpower=0
+vlowgain lowgain 0 {lowgain*vdd}
+vlowpower lowpower 0 {lowpower*vdd}
+
 * two tones from one source
 * 2.44 and 2.45 GHz at -25 dBm available each, so the third-order products fall at 2.43 and
 * 2.46 GHz and every line repeats in the 100 ns beat period. The tones start at t0 = 170 ns,
@@ -21,7 +27,7 @@ bsrc vsrc 0 v = (time >= t0 ? 1 : 0) * amp * (sin(2*pi*f1*(time - t0)) + {second
 rs vsrc rfin 50
 
 * amplifier and mixer load
-xdut rfin rfout vdd 0 en iref nw lna_top
+xdut rfin rfout vdd 0 en iref nw lowgain lowpower lna_top
 xmix rfout vddm mixer_load
 xiref irefsrc vsupi iref_source
 vsense irefsrc iref 0

@@ -1,5 +1,5 @@
 * lna bias and enable
-.subckt lna_bias iref en vbias vcas vdd vss
+.subckt lna_bias iref en lowgain lowpower vbias vbias2 vcas lgb lg vdd vss
 
 * reference entry
 * iref enters at the replica stack's drain, so the pin sits one Vgs above vss and the bench
@@ -27,4 +27,37 @@ xmoff vbias enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 
 xccas vcas vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 * 2 pF at vbias filters the reference noise ahead of the gate resistor
 xcbias vbias vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* mode pins
+* Weak pull-downs hold an open pin low while en is high, so an open pin gives the default mode. They
+* are gated by en, so with en low no pin draws current, driven or open.
+xmpdg lowgain en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1
+xmpdp lowpower en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1
+
+* low-gain logic
+* lgb = not (lowgain and en). The nand's en input leaves no path to vss with en low, even on an open pin.
+xmg1p lgb lowgain vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1
+xmg2p lgb en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1
+xmg1n lgb lowgain ng vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1
+xmg2n ng en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1
+xmgip lg lgb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1
+xmgin lg lgb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
+
+* low-gain cascode level
+* In low gain vcas goes to vdd, because Rdeg lifts M1's source by 0.27 V and its swing follows the gate;
+* M1's drain then keeps 0.4 V. M2's drain sits at vdd, so it keeps its own headroom.
+xmcasup vcas lgb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1
+
+* low-power logic
+* lpb = not (lowpower and en), as for lgb
+xmp1p lpb lowpower vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1
+xmp2p lpb en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1
+xmp1n lpb lowpower np vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1
+xmp2n np en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1
+xmpip lp lpb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1
+xmpin lp lpb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
+
+* second reference gate
+* passes vbias to the second reference finger in low power, and holds that gate at vss otherwise
+xmlp vbias lp vbias2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1
+xmlpoff vbias2 lpb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
 .ends lna_bias

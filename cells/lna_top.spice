@@ -1,8 +1,8 @@
 * lna top level
-.subckt lna_top rfin rfout vdd vss en iref nw
+.subckt lna_top rfin rfout vdd vss en iref nw lowgain lowpower
 
 * core
-xdie rfin g s rfout vbias iref en nw vdd vss lna_die
+xdie rfin g s rfout vbias iref en lowgain lowpower nw vdd vss lna_die
 
 * shunt coil
 * Lsh resonates the pad capacitance of the extracted core (509 fF at tt, with the pad junction) at

@@ -1,9 +1,9 @@
 * lna top level without pad protection
-.subckt lna_top_noesd rfin rfout vdd vss en iref
+.subckt lna_top_noesd rfin rfout vdd vss en iref lowgain lowpower
 
 * core with its pad pin on vss
 * The same lna_die as lna_top, so both carry one extraction and differ only by the protection
-xdie vss g s rfout vbias iref en nw vdd vss lna_die
+xdie vss g s rfout vbias iref en lowgain lowpower nw vdd vss lna_die
 
 * input network
 * Lg of 7.7 nH puts the S11 minimum at 2.45 GHz at tt, where lna_top's 7.8 nH puts its own,
