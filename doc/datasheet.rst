@@ -48,6 +48,13 @@ Pins
    * - ``en``
      - in
      - enable, active high, CMOS level of ``vdd``
+   * - ``lowgain``
+     - in
+     - low-gain mode, active high, CMOS level of ``vdd``; held low inside while ``en`` is high, so an
+       open pin gives the default mode
+   * - ``lowpower``
+     - in
+     - low-power mode, active high, CMOS level of ``vdd``; held low inside as ``lowgain`` is
    * - ``vdd``, ``vss``
      - supply
      - 1.62 to 1.98 V
@@ -104,7 +111,7 @@ range's own limits.
      - -0.3 to 1.98 V
      - the operating range's upper limit; the reverse diode of the supply clamp conducts below
        ``vss``
-   * - ``en`` and ``iref``
+   * - ``en``, ``lowgain``, ``lowpower`` and ``iref``
      - ``vss`` - 0.3 V to ``vdd`` + 0.3 V
      - the junctions of the enable switch and the reference pair
    * - ``rfin``

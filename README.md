@@ -50,6 +50,8 @@ Every cell is a hand-written SPICE subcircuit in `cells/`, using the PDK's devic
 | `rfout` | out | LC tank output to the mixer input pair, DC at `vdd` |
 | `iref` | in | reference current sink, 100 uA, at most 1.1 V, open when `en` is low |
 | `en` | in | enable, active high, CMOS level of `vdd` |
+| `lowgain` | in | low-gain mode, active high, CMOS level of `vdd`; held low inside while `en` is high, so an open pin gives the default mode |
+| `lowpower` | in | low-power mode, active high, CMOS level of `vdd`; held low inside as `lowgain` is |
 | `vdd`, `vss` | supply | 1.62 to 1.98 V |
 | `nw` | test | the SCR's N-well, used only by the human-body-model testbench; open in use |
 
