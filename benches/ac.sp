@@ -32,6 +32,8 @@ let vcas_v = v(xdut.xdie.vcas)
 let vds_m1_v = v(xdut.xdie.xcore_x)
 let idd_ma = -i(vdd)*1e3
 let vdd_v = v(vdd)
+let lowgain_high = v(lowgain) gt 0.5*v(vdd)
+set lowgain_high = $&lowgain_high
 
 * fail on a reference pin outside the rails
 if iref_v le 0 | iref_v ge vdd_v
@@ -54,5 +56,31 @@ if gain_at_f0 le -999
   quit 1
 end
 echo "gain_db = $&gain_at_f0"
+
+* rerun in low gain for the step
+* Only the default-mode run prints the step. It reruns the op and ac with lowgain = 1 through
+* alterparam and reset, and quits if the mode pin did not follow or the measure failed.
+if $lowgain_high eq 0
+  set gain_default = $&gain_at_f0
+  alterparam lowgain = 1
+  reset
+  op
+  let lowgain_now = v(lowgain)
+  if lowgain_now lt 0.5*v(vdd)
+    echo "ERROR: lowgain pin at $&lowgain_now V after the rerun, the mode did not change"
+    quit 1
+  end
+  ac lin 81 2.0e9 2.9e9
+  let gain_low = vdb(xmix.gp) - vdb(vsrc) + 6.0206
+  let gain_low_at_f0 = -1000
+  meas ac gain_low_at_f0 find gain_low at=2.44e9
+  if gain_low_at_f0 le -999
+    echo "ERROR: low-gain gain measure did not complete"
+    quit 1
+  end
+  let gain_step_db = $gain_default - gain_low_at_f0
+  echo "gain_low_db = $&gain_low_at_f0"
+  echo "gain_step_db = $&gain_step_db"
+end
 .endc
 .end

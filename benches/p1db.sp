@@ -21,7 +21,10 @@ vlowpower lowpower 0 {lowpower*vdd}
 * only 0.06 dB. The carrier starts at t0 = 170 ns, after the gate bias has settled through
 * Rbias (about 165 ns).
 .param f0=2.44e9 t0=170n cycles=20 steps=7 stepdb=2 pin0=-18
-.param amp0={sqrt(8*50*1e-3*pow(10, pin0/10))}
+* Low gain moves every step up by lowgain_shift dB, so the steps span its P1dB near 0 dBm. pin0 stays a
+* plain number because the model reads it from this line.
+.param lowgain_shift=10
+.param amp0={sqrt(8*50*1e-3*pow(10, (pin0 + lowgain_shift*lowgain)/10))}
 bsrc vsrc 0 v = (time >= t0 ? 1 : 0) * amp0 * pow(10, min(floor((time - t0)*f0/cycles), steps - 1)*stepdb/20) * sin(2*pi*f0*(time - t0))
 rs vsrc rfin 50
 

@@ -8,17 +8,18 @@ xm2 d vcas x vss sky130_fd_pr__nfet_01v8 w=238.5 l=0.15 nf=45 ad=35.35 as=35.35 
 
 * low-gain degeneration
 * The switch shorts Rdeg in the default mode: 400 um at 635 ohm um leaves 1.6 ohm in M1's source at tt.
-* In low gain it opens, and Rdeg's 60 ohm, times fT / f through M1's feedback, cuts M1's gate-source swing.
+* In low gain it opens, and Rdeg's 75 ohm, times fT / f through M1's feedback, cuts M1's gate-source swing.
 xsdeg sm lgb s vss sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=40
-* two 120 ohm halves in parallel, because the 5.73 um resistor's heads alone are 73 ohm
-xrdeg1 sm s vss sky130_fd_pr__res_high_po w=5.73 l=0.85
-xrdeg2 sm s vss sky130_fd_pr__res_high_po w=5.73 l=0.85
+* two 150 ohm halves in parallel, because the 5.73 um resistor's heads alone are 73 ohm
+xrdeg1 sm s vss sky130_fd_pr__res_high_po w=5.73 l=1.39
+xrdeg2 sm s vss sky130_fd_pr__res_high_po w=5.73 l=1.39
 
 * low-gain gate shunt
-* 0.3 pF and 400 ohm from the gate to vss restore the match that the degeneration moves
-xcsh g gs1 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-xrsh gs1 gs2 vss sky130_fd_pr__res_high_po w=5.73 l=5.9
-* 20 um is 32 ohm, small beside the 400 ohm it switches
+* 0.5 pF and 200 ohm from the gate to vss restore the match that the degeneration moves. They also take
+* gate swing from M1, whose drain headroom above the degenerated source sets the low-gain P1dB.
+xcsh g gs1 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xrsh gs1 gs2 vss sky130_fd_pr__res_high_po w=5.73 l=2.29
+* 20 um is 32 ohm, small beside the 200 ohm it switches
 xssh gs2 lg vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4
 
 * reference pair
@@ -27,7 +28,7 @@ xm1r xr vbias sr1 vss sky130_fd_pr__nfet_01v8 w=5.3 l=0.15 nf=1 ad=1.537 as=1.53
 xm2r vbias vcas xr vss sky130_fd_pr__nfet_01v8 w=5.3 l=0.15 nf=1 ad=1.537 as=1.537 pd=11.18 ps=11.18
 * the degeneration and its switch at 1/45 of M1's, so the mirror holds M1's current in both gain modes
 xsref1 sr1 lgb vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=1
-xrref1 sr1 vss vss sky130_fd_pr__res_high_po w=5.73 l=47.4
+xrref1 sr1 vss vss sky130_fd_pr__res_high_po w=5.73 l=59.6
 
 * second reference pair
 * In low power its gate joins vbias, so the reference current splits over two fingers and M1 runs at half
@@ -35,5 +36,5 @@ xrref1 sr1 vss vss sky130_fd_pr__res_high_po w=5.73 l=47.4
 xm1r2 xr2 vbias2 sr2 vss sky130_fd_pr__nfet_01v8 w=5.3 l=0.15 nf=1 ad=1.537 as=1.537 pd=11.18 ps=11.18
 xm2r2 vbias vcas xr2 vss sky130_fd_pr__nfet_01v8 w=5.3 l=0.15 nf=1 ad=1.537 as=1.537 pd=11.18 ps=11.18
 xsref2 sr2 lgb vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=1
-xrref2 sr2 vss vss sky130_fd_pr__res_high_po w=5.73 l=47.4
+xrref2 sr2 vss vss sky130_fd_pr__res_high_po w=5.73 l=59.6
 .ends lna_core

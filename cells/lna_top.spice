@@ -12,7 +12,8 @@ xlsh rfin vss coil l=8.35
 * input network
 xlg rfin a coil l=7.8
 xpass a gate_in s vbias rfout vdd vss lna_passives
-xls s vss coil l=0.67
+* 0.55 nH, down from 0.67, returns the gain that the degeneration switch's 1.6 ohm takes in the default mode
+xls s vss coil l=0.55
 
 * gate resistance of M1
 * The extraction holds capacitance only and the kit's nfet has no gate resistance, so the drawing's

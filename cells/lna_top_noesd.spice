@@ -10,7 +10,8 @@ xdie vss g s rfout vbias iref en lowgain lowpower nw vdd vss lna_die
 * so both netlists are tuned by one rule
 xlg rfin a coil l=7.7
 xpass a gate_in s vbias rfout vdd vss lna_passives
-xls s vss coil l=0.67
+* 0.55 nH, as in lna_top
+xls s vss coil l=0.55
 
 * gate resistance of M1
 * The extraction holds capacitance only and the kit's nfet has no gate resistance, so the drawing's
