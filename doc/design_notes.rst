@@ -1092,3 +1092,106 @@ carry them:
 The figures in brackets are those of the model's own transit times. With the doubled times PS at
 slow_cold reaches 5.06 V at the gate, so the PS margin at the 2 ns rise rests on the bench SCR's
 transit times, which are estimates.
+
+Low-power share
+---------------
+
+In low power ``lowpower`` switches the second reference finger (``xm1r2`` under ``xm2r2``) into the
+mirror, so the 100 uA reference splits over two fingers and M1 runs at half its current. The share was
+chosen from two bounds. Power must stay under the 5.0 mW row at the worst of the 20 mismatch samples,
+and Re(Zin) = gm Ls / Ct must hold the match at slow_hot, where gm is lowest.
+
+The mirror's spread sets the first bound. In the default mode supply power is 8.47 mW at tt and spans
+7.33 to 9.24 mW over the 20 samples, so the worst sample is 9.1 % above nominal (run: ``signoff sim
+signoff/lna.toml power --corner tt --samples 20``, folder ``/tmp/lowpower_power_mc_default``,
+schematic). With the second finger on, power is 4.40 mW at tt and spans 4.02 to 4.85 mW, the worst
+sample 10.2 % above nominal (same bench with ``--at lowpower=1``, folder ``/tmp/lowpower_power_mc``,
+schematic). Two fingers add their own mismatch to M1's, so the relative spread does not shrink with
+the current. The reference's own 0.18 mW does not scale, and M1's share of the rest is 0.51 of the
+default mode's. Half the current leaves 0.15 mW to the row, and any smaller cut fails it.
+
+The match sets the second bound. The table gives M1's gm and Cgs + Cex at the operating point, with
+gm Ls / Ct for the 0.67 nH of Ls, and the real part of the input impedance at the pad at 2.44 GHz
+(run: a scratch copy of the ac deck at tt and slow_hot, folder ``/tmp/lowpower_zin``, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and mode
+     - gm (mS)
+     - Ct (fF)
+     - gm Ls / Ct (ohm)
+     - Re(Zin) at the pad (ohm)
+   * - tt, default
+     - 50.9
+     - 387
+     - 88.1
+     - 53.2
+   * - tt, low power
+     - 32.5
+     - 379
+     - 57.4
+     - 43.7
+   * - slow_hot, default
+     - 43.4
+     - 415
+     - 70.1
+     - 48.1
+   * - slow_hot, low power
+     - 28.1
+     - 406
+     - 46.3
+     - 41.1
+
+At half the current gm falls to 0.65 of its default value, not to 0.5, because M1 moves towards weak
+inversion. The match keeps 41 ohm at slow_hot. A smaller share was not simulated, since gm Ls / Ct
+at slow_hot is already under the source's 50 ohm at half the current.
+
+The low-power rows all hold on the schematic at every corner (runs: ``signoff sim`` of ``ac``,
+``noise`` and ``sparam`` with ``--at lowpower=1`` at the four corners, folders
+``/tmp/lowpower_small_corners`` and ``/tmp/lowpower_small_corners2``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain (dB)
+     - NF (dB)
+     - Worst S11 (dB)
+     - Least K
+   * - tt
+     - 16.55
+     - 3.14
+     - -20.8
+     - 31.3
+   * - slow_hot
+     - 15.49
+     - 4.29
+     - -18.7
+     - 42.2
+   * - slow_cold
+     - 16.84
+     - 2.66
+     - -21.1
+     - 36.3
+   * - fast_cold
+     - 16.91
+     - 2.29
+     - -18.6
+     - 26.0
+
+The narrowest margin is the noise figure at slow_hot, 0.21 dB under its 4.5 dB limit, and next the
+power over mismatch.
+
+Standby in every mode
+---------------------
+
+The standby bench holds four copies of the IP in one transient, one for each combination of
+``lowgain`` and ``lowpower``, each with its own supplies and with ``en`` low. A mode pin driven high
+feeds the IP as ``vdd`` does, so its source's current is counted with the supply current. The
+largest is 11.37 uA at fast_cold, and the four combinations differ by under 1 nA at every corner,
+because the pull-downs and the nand gates are all gated by ``en`` (run: ``signoff sim
+signoff/lna.toml standby`` at the four corners, folder ``/tmp/lowpower_standby_corners``, schematic).
+The first draft of this bench failed its own freshness check, because a mode pin's source carries a
+few picoamperes of either sign in standby and the sentinel that marks a failed measure was 0 A. The
+sentinel is now 10 A.
