@@ -339,6 +339,22 @@ the modes and are not built yet.
      - Both emitters take is and n from the kit junctions they share, by area and perimeter, with
        the kit's temperature coefficients. The positive peaks rose by 0.3 to 0.6 V at the 2 ns rise.
      - ``hbm`` rows; the design notes' table of peaks before and after
+   * - 32
+     - A low-gain step by steering current after M1 leaves M1's gate swing unchanged, and M1's own
+       compression misses a -2 dBm P1dB by 4 to 10 dB.
+     - serious
+     - Low gain opens a switch in M1's source so that 75 ohm degenerates M1, switches a 0.5 pF and
+       200 ohm shunt from the gate to vss, and pulls vcas to vdd so that M1 keeps its drain headroom.
+       The choice, the rejected mechanisms and their figures are in the design notes.
+     - ``lowgain_step``, ``lowgain_s11``, ``lowgain_k``, ``lowgain_p1db`` and ``lowgain_p1db_model`` rows
+   * - 33
+     - Half of M1's current gives about 4.75 mW at the worst of the 20 mismatch samples, so a 4.5 mW
+       row fails at once, and a third of the current takes Re(Zin) near 23 ohm.
+     - serious
+     - A second reference finger halves M1's current. The share comes from a budget in the design
+       notes with the mirror's spread and gm Ls / Ct at slow_hot, and the row is at most 5.0 mW over
+       the 20 samples.
+     - ``lowpower_power``, ``lowpower_gain``, ``lowpower_nf``, ``lowpower_s11`` and ``lowpower_k`` rows
    * - 34
      - The charged-device and two-tone figures were to be printed by benches that no row uses, and
        ``signoff`` runs no such bench.
