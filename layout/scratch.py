@@ -28,11 +28,17 @@ def draw_scratch(lib):
     label(cell, "rb", "met1", *r1[1][:2])
     label(cell, "rc", "met1", *r2[0][:2])
     label(cell, "rd", "met1", *r2[1][:2])
+    r3 = res_high_po(cell, 26, 8, 5.73, 1.39)
+    label(cell, "re", "met1", *r3[0][:2])
+    label(cell, "rf", "met1", *r3[1][:2])
 
     # mim
     c = mim(cell, 8, 6, 5, 5)
     label(cell, "ct", "met4", c["top"][0] + 0.5, c["top"][1] + 0.5)
     label(cell, "cb", "met3", c["bottom"][0] + 0.1, c["bottom"][1] + 0.1)
+    c16 = mim(cell, 34, 0, 16, 16)
+    label(cell, "cu", "met4", c16["top"][0] + 0.5, c16["top"][1] + 0.5)
+    label(cell, "cv", "met3", c16["bottom"][0] + 0.1, c16["bottom"][1] + 0.1)
 
     # p+ diode in an n-well with its tap
     d = diode(cell, 18, 8, 2, 2, kind="p")
@@ -50,6 +56,6 @@ def draw_scratch(lib):
     label(cell, "hk", "met1", h[0] + 0.2, h[1] + 0.2)
 
     # substrate tap for everything
-    tap(cell, -2.0, 17, 24, 17.5, kind="p")
+    tap(cell, -2.0, 17, 52, 17.5, kind="p")
     label(cell, "vss", "met1", 0, 17.2)
     return cell
