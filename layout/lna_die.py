@@ -32,7 +32,7 @@ def draw_lna_die(lib):
     # row of blocks, bottoms aligned on the vss strips
     core_x = scr.bounding_box()[1][0] + 3.1
     core_right = core_x + core.bounding_box()[1][0]
-    bias_x = core_right + 3.6
+    bias_x = core_right + 6.6
     clamp_x = bias_x + BIAS_WIDTH + 4.0
     right = clamp_x + CLAMP_WIDTH
     for block, x in [(scr, 0.0), (core, core_x), (bias, bias_x), (clamp, clamp_x)]:
@@ -45,10 +45,22 @@ def draw_lna_die(lib):
     box(cell, "met3", bias_x, CLAMP_HEIGHT, right, CLAMP_HEIGHT + 10.0)
     box(cell, "met3", bias_x, BIAS_HEIGHT, bias_x + BIAS_WIDTH, CLAMP_HEIGHT)
 
-    # vcas from the stack to its bypass, beside the vbias pin
+    # vcas from the stack to its bypass, in the gap's last lane
     core_vcas, bias_vcas = pin(core, "vcas"), pin(bias, "vcas")
-    box(cell, "met3", core_right, core_vcas[1], core_right + 1.6, core_vcas[3])
-    box(cell, "met3", core_right + 1.6, min(core_vcas[1], bias_vcas[1]), bias_x, max(core_vcas[3], bias_vcas[3]))
+    lane = core_right + 4.9
+    box(cell, "met3", core_right, core_vcas[1], lane + 1.0, core_vcas[3])
+    box(cell, "met3", lane, min(core_vcas[1], bias_vcas[1]), lane + 1.0, max(core_vcas[3], bias_vcas[3]))
+    box(cell, "met3", lane, bias_vcas[1], bias_x + bias_vcas[2], bias_vcas[3])
+
+    # mode controls on met4 lanes, ordered so that no bias-side run crosses a later lane
+    for index, net in enumerate(("lg", "lgb", "vbias2")):
+        core_pin, bias_pin = pin(core, net), pin(bias, net)
+        x0 = core_right + 1.6 + 1.1 * index
+        core_y, bias_y = (core_pin[1] + core_pin[3]) / 2, (bias_pin[1] + bias_pin[3]) / 2
+        box(cell, "met3", core_right, core_y - 0.3, x0 + 0.6, core_y + 0.3)
+        via_stack(cell, x0, core_y - 0.3, x0 + 0.6, core_y + 0.3, "met3", "met4")
+        box(cell, "met4", x0, min(core_y, bias_y) - 0.3, x0 + 0.6, max(core_y, bias_y) + 0.3)
+        box(cell, "met4", x0, bias_y - 0.3, bias_x + bias_pin[2], bias_y + 0.3)
 
     # vbias up to its bypass on met4
     core_vbias, bias_vbias = pin(core, "vbias"), pin(bias, "vbias")
@@ -59,7 +71,8 @@ def draw_lna_die(lib):
 
     # ports
     for name, block, x in [("pad", scr, 0.0), ("nw", scr, 0.0), ("g", core, core_x), ("s", core, core_x),
-                           ("d", core, core_x), ("vbias", core, core_x), ("iref", bias, bias_x), ("en", bias, bias_x)]:
+                           ("d", core, core_x), ("vbias", core, core_x), ("iref", bias, bias_x), ("en", bias, bias_x),
+                           ("lowgain", bias, bias_x), ("lowpower", bias, bias_x)]:
         x0, y0, x1, y1 = pin(block, name)
         label(cell, name, "met3", x + (x0 + x1) / 2, (y0 + y1) / 2)
     label(cell, "vdd", "met3", right - 10.0, CLAMP_HEIGHT + 5.0)
