@@ -36,6 +36,8 @@ DRIVE_MAX_STEP = 10e-12
 CYCLE_POINTS = 256
 DAMPING = 0.25
 CURVE_PINS = np.arange(-30.0, 0.0 + 0.25, 0.5)
+MODES = {"default": (0, 0), "lowgain": (1, 0), "lowpower": (0, 1)}
+WORKERS = 3
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -111,7 +113,7 @@ def element(elements, name, source):
 
 def powered_die(tag, gate, drain, source_line):
     # The pad pin is grounded, as Lsh holds it at 0 V in use.
-    return f"""xdie_{tag} 0 g_{tag} s_{tag} d_{tag} vb_{tag} ir_{tag} en nw_{tag} vdd 0 lna_die
+    return f"""xdie_{tag} 0 g_{tag} s_{tag} d_{tag} vb_{tag} ir_{tag} en lowgain lowpower nw_{tag} vdd 0 lna_die
 xiref_{tag} ir_{tag} vdd iref_source
 {gate}
 {drain}
@@ -119,18 +121,28 @@ xiref_{tag} ir_{tag} vdd iref_source
 """
 
 
-def blocks_deck(header, netlist, bench_parts, top):
-    lines = ["lna model block simulations", ".option num_threads=1",
+def mode_pins(mode):
+    """Deck lines that hold the mode pins at the levels of one mode."""
+    if mode not in MODES:
+        raise ModelError(f"unknown mode '{mode}'; the modes are {', '.join(MODES)}")
+    lowgain, lowpower = MODES[mode]
+    return ["* mode pins", f".param lowgain={lowgain} lowpower={lowpower}",
+            "vlowgain lowgain 0 {lowgain*vdd}", "vlowpower lowpower 0 {lowpower*vdd}", ""]
+
+
+def blocks_deck(header, netlist, bench_parts, top, mode="default"):
+    lines = [f"lna model block simulations, {mode} mode", ".option num_threads=1",
              f".include {header}", f".include {netlist}", f".include {bench_parts}", ""]
 
     # Bias pad of the unpowered die
     lines.append("* pad admittance, unpowered die at each pad bias")
     for index, bias in enumerate(PAD_BIASES):
-        lines.append(f"xpad{index} pad{index} 0 0 0 0 0 0 nwpad{index} 0 0 lna_die")
+        lines.append(f"xpad{index} pad{index} 0 0 0 0 0 0 0 0 nwpad{index} 0 0 lna_die")
         lines.append(f"vpad{index} pad{index} 0 dc {bias} ac 1")
 
     # Supplies
     lines += ["", "* supplies", "vdd vdd 0 {vdd}", "ven en 0 {vdd}", "vddm vddm 0 {vdd}", ""]
+    lines += mode_pins(mode)
 
     # Small signal of the core
     # Ls drops 0.3 mV at the bias current, so the source is grounded here to read the pins one at a time.
@@ -188,7 +200,7 @@ def blocks_deck(header, netlist, bench_parts, top):
     return "\n".join(lines)
 
 
-def drain_deck(header, netlist, bench_parts, top):
+def drain_deck(header, netlist, bench_parts, top, mode="default"):
     ls = element(top, "xls", "lna_top")
     stop = ((DRIVE_STEPS + 1) * DRIVE_CYCLES + 0.1) / F0
     level = f"floor(time * {F0:.10g} / {DRIVE_CYCLES})"
@@ -197,9 +209,10 @@ def drain_deck(header, netlist, bench_parts, top):
                       element(top, "cw_d", "lna_top").line(["d_r", "0"], "r"),
                       "xpass_r 0 0 0 0 d_r vdd 0 lna_passives", "xmix_r d_r vddm mixer_load"])
     return "\n".join([
-        "lna model transconductor and its compression at f0", ".option num_threads=1",
+        f"lna model transconductor and its compression at f0, {mode} mode", ".option num_threads=1",
         f".include {header}", f".include {netlist}", f".include {bench_parts}", "",
         "* supplies", "vdd vdd 0 {vdd}", "ven en 0 {vdd}", "vddm vddm 0 {vdd}", "vdv dv 0 dc 0", "",
+        *mode_pins(mode),
         "* input stage with its degeneration coil, gate swept at dc",
         powered_die("k", "bgate_k g_k 0 v = v(vb_k) + v(dv)", "vd_k d_k 0 dc {vdd}", ls.line(["s_k", "0"], "k")),
         "* input stage in lna_top's drain load, gate stepped in amplitude at f0",
@@ -238,7 +251,7 @@ def transient_parameters(bench):
     return values
 
 
-def run_deck(directory, name, text):
+def run_deck(directory, name, text, mode="default"):
     deck = Path(directory, name + ".sp")
     deck.write_text(text)
     started = time.monotonic()
@@ -246,10 +259,11 @@ def run_deck(directory, name, text):
     log = result.stdout + result.stderr
     Path(directory, name + ".log").write_text(log)
     errors = [line for line in log.splitlines() if re.match(r"\s*(error|fatal)", line, re.IGNORECASE)]
+    label = name if mode == "default" else f"{mode}/{name}"
     if result.returncode != 0 or errors:
         detail = errors[0] if errors else f"exit status {result.returncode}"
-        raise ModelError(f"{name}: ngspice failed ({detail}); see {name}.log")
-    print(f"{name}: simulated in {time.monotonic() - started:.1f} s", flush=True)
+        raise ModelError(f"{label}: ngspice failed ({detail}); see {label}.log")
+    print(f"{label}: simulated in {time.monotonic() - started:.1f} s", flush=True)
     return log
 
 
@@ -259,6 +273,32 @@ def operating_point(log):
         return {name: float(values[name]) for name in ("vg_v", "id_a", "vcas_v")}
     except (KeyError, ValueError):
         raise ModelError("blocks: operating point not printed") from None
+
+
+def run_decks(folders, decks, workers=WORKERS):
+    """Logs of (mode, name) decks, run in the order given, several at a time."""
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {(mode, name): pool.submit(run_deck, folders[mode], name, text, mode) for mode, name, text in decks}
+        return {key: future.result() for key, future in futures.items()}
+
+
+def describe(p, bias, prefix=""):
+    print(f"{prefix}bias: vg {bias['vg_v']:.4f} V, id {bias['id_a'] * 1e3:.3f} mA, vcas {bias['vcas_v']:.4f} V")
+    print(f"{prefix}transconductor: a1 {p.a1:.5g} S, a2 {p.polynomial[2]:.5g} A/V^2, a3 {p.a3:.5g} A/V^3, "
+          f"a5 {p.a5:.5g} A/V^5")
+    print(f"{prefix}pad C(V): {p.pad_capacitance[0] * 1e15:.2f} + {p.pad_capacitance[1] * 1e15:.2f} V "
+          f"+ {p.pad_capacitance[2] * 1e15:.2f} V^2 fF")
+    print(f"{prefix}Cgs {p.y_core[0, 0, 0].imag / OMEGA * 1e15:.1f} fF, gate resistance {p.r_gate[0]:.3f} ohm, "
+          f"drain |Z| {abs(p.z_drain):.1f} ohm at {math.degrees(np.angle(p.z_drain)):.1f} deg, "
+          f"mixer |H| {abs(p.h_mix):.4f}, gm at f0 {abs(p.y_drain_core[0, 0]) * 1e3:.2f} mS at "
+          f"{math.degrees(np.angle(p.y_drain_core[0, 0])):.1f} deg")
+    try:
+        alone = f"P1dB {p1db_amplitude(p.a1, p.a3, p.a5):.3f} V"
+    except ModelError:
+        alone = "no 1 dB compression from a1, a3 and a5 alone"
+    print(f"{prefix}transconductor alone, in gate swing: IIP3 {iip3_amplitude(p.a1, p.a3):.3f} V, {alone}")
+    print(f"{prefix}real part of the input, gm Ls / Ct: "
+          f"{p.a1 * (1 / p.y_ls[0]).imag / OMEGA / ((p.y_core[0, 0, 0] + p.y_cex[0]).imag / OMEGA):.1f} ohm")
 
 
 # Block results
@@ -760,6 +800,8 @@ def main(argv=None):
     parser.add_argument("--top", default="cells/lna_top.spice", help="netlist that places the die and passives")
     parser.add_argument("--bench-parts", default="benches/bench_parts.spice", help="mixer load and iref source")
     parser.add_argument("--p1db-bench", default="benches/p1db.sp", help="stepped transient copied at tt")
+    parser.add_argument("--workers", type=int, default=WORKERS, choices=range(1, WORKERS + 1),
+                        help="ngspice runs at a time")
     args = parser.parse_args(argv)
     started = time.monotonic()
 
@@ -776,37 +818,30 @@ def main(argv=None):
             raise ModelError(f"signoff environment incomplete ({error})") from None
         root = Path.cwd()
         top = read_top(args.top)
-        Path(directory, ".spiceinit").write_text(SPICEINIT)
 
-        # Simulate the blocks, and the transistors at tt
+        # Simulate the blocks in each mode, and the transistors at tt
+        # Each mode other than the default works in its own subfolder, so its block files keep their names.
         parts = Path(args.bench_parts).resolve()
-        decks = {"model_blocks": blocks_deck(header, netlist, parts, top),
-                 "model_drain": drain_deck(header, netlist, parts, top)}
+        folders = {mode: directory if mode == "default" else directory / mode for mode in MODES}
+        decks = []
+        for mode, folder in folders.items():
+            folder.mkdir(exist_ok=True)
+            Path(folder, ".spiceinit").write_text(SPICEINIT)
+            decks.append((mode, "model_drain", drain_deck(header, netlist, parts, top, mode)))
         if corner == "tt":
             settings = transient_parameters(args.p1db_bench)
-            decks["model_p1db"] = transient_deck(header, netlist, args.p1db_bench, root)
-        with ThreadPoolExecutor(max_workers=3) as pool:
-            futures = {name: pool.submit(run_deck, directory, name, text) for name, text in decks.items()}
-            logs = {name: future.result() for name, future in futures.items()}
-        bias = operating_point(logs["model_blocks"])
+            decks.append(("default", "model_p1db", transient_deck(header, netlist, args.p1db_bench, root)))
+        for mode in MODES:
+            decks.append((mode, "model_blocks", blocks_deck(header, netlist, parts, top, mode)))
+        logs = run_decks(folders, decks, args.workers)
 
         # Fit and report the parameters
-        p = parameters(directory, top, vdd, temperature)
-        model = Model(p)
-        print(f"bias: vg {bias['vg_v']:.4f} V, id {bias['id_a'] * 1e3:.3f} mA, vcas {bias['vcas_v']:.4f} V")
-        print(f"transconductor: a1 {p.a1:.5g} S, a2 {p.polynomial[2]:.5g} A/V^2, a3 {p.a3:.5g} A/V^3, a5 {p.a5:.5g} A/V^5")
-        print(f"pad C(V): {p.pad_capacitance[0] * 1e15:.2f} + {p.pad_capacitance[1] * 1e15:.2f} V "
-              f"+ {p.pad_capacitance[2] * 1e15:.2f} V^2 fF")
-        print(f"Cgs {p.y_core[0, 0, 0].imag / OMEGA * 1e15:.1f} fF, gate resistance {p.r_gate[0]:.3f} ohm, "
-              f"drain |Z| {abs(p.z_drain):.1f} ohm at {math.degrees(np.angle(p.z_drain)):.1f} deg, "
-              f"mixer |H| {abs(p.h_mix):.4f}, gm at f0 {abs(p.y_drain_core[0, 0]) * 1e3:.2f} mS at {math.degrees(np.angle(p.y_drain_core[0, 0])):.1f} deg")
-        try:
-            alone = f"P1dB {p1db_amplitude(p.a1, p.a3, p.a5):.3f} V"
-        except ModelError:
-            alone = "no 1 dB compression from a1, a3 and a5 alone"
-        print(f"transconductor alone, in gate swing: IIP3 {iip3_amplitude(p.a1, p.a3):.3f} V, {alone}")
-        print(f"real part of the input, gm Ls / Ct: "
-              f"{p.a1 * (1 / p.y_ls[0]).imag / OMEGA / ((p.y_core[0, 0, 0] + p.y_cex[0]).imag / OMEGA):.1f} ohm")
+        models = {}
+        for mode, folder in folders.items():
+            p = parameters(folder, top, vdd, temperature)
+            describe(p, operating_point(logs[mode, "model_blocks"]), "" if mode == "default" else f"{mode}: ")
+            models[mode] = Model(p)
+        model = models["default"]
 
         # Figures
         gain = model.gain_db()
@@ -819,6 +854,18 @@ def main(argv=None):
         print(f"p1db_in_dbm = {p1db_model:.3f}")
         print(f"iip3_dbm = {iip3:.3f}")
         print(f"nf_db = {noise:.3f}")
+
+        # Figures of the other modes
+        for mode, mode_model in models.items():
+            if mode == "default":
+                continue
+            mode_gain = mode_model.gain_db()
+            mode_p1db = mode_model.p1db_dbm()
+            mode_iip3 = mode_model.iip3_dbm()
+            write_curve(directory / f"model_curve_{mode}.txt", mode_model)
+            print(f"gain_{mode}_db = {mode_gain:.3f}")
+            print(f"p1db_{mode}_dbm = {mode_p1db:.3f}")
+            print(f"iip3_{mode}_dbm = {mode_iip3:.3f}")
 
         # Compare with the transistors at tt
         if corner == "tt":

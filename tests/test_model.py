@@ -141,3 +141,32 @@ def test_noise_of_a_lossless_input_is_zero():
     found, _ = model.Model(lossless_input(290.0, 1e12)).noise_figure_db()
     print(f"NF {found:.5f} dB")
     assert abs(found) < 0.01
+
+
+def test_mode_pins_of_each_mode():
+    print("mode pin levels written into the block decks")
+    assert "vlowgain lowgain 0 {lowgain*vdd}" in model.mode_pins("default")
+    assert ".param lowgain=0 lowpower=0" in model.mode_pins("default")
+    assert ".param lowgain=1 lowpower=0" in model.mode_pins("lowgain")
+    assert ".param lowgain=0 lowpower=1" in model.mode_pins("lowpower")
+    with pytest.raises(model.ModelError, match="unknown mode"):
+        model.mode_pins("lowboth")
+
+
+@pytest.mark.parametrize("mode", ["default", "lowgain", "lowpower"])
+def test_block_decks_drive_every_die_pin(mode):
+    print(f"lna_die instances of the {mode} block decks against the subcircuit's pins")
+    top = model.read_top(ROOT / "cells" / "lna_top.spice")
+    die = (ROOT / "cells" / "lna_die.spice").read_text().lower().split(".subckt lna_die")[1].splitlines()[0].split()
+    parts = ROOT / "benches" / "bench_parts.spice"
+    decks = model.blocks_deck("h", "n", parts, top, mode) + model.drain_deck("h", "n", parts, top, mode)
+    instances = [line.split() for line in decks.splitlines() if line.startswith("x") and line.endswith("lna_die")]
+    print(f"{len(instances)} instances, {len(die)} pins each")
+    assert len(instances) == len(model.PAD_BIASES) + 6
+    for tokens in instances:
+        assert len(tokens) == len(die) + 2
+    powered = [tokens for tokens in instances if tokens[0].startswith("xdie_")]
+    assert all(tokens[1 + die.index("lowgain")] == "lowgain" for tokens in powered)
+    assert all(tokens[1 + die.index("lowpower")] == "lowpower" for tokens in powered)
+    unpowered = [tokens for tokens in instances if tokens[0].startswith("xpad")]
+    assert all(tokens[1 + die.index("lowgain")] == "0" for tokens in unpowered)
