@@ -29,7 +29,7 @@ op
 let iref_v = v(iref)
 let iref_ua = i(vsense)*1e6
 let vcas_v = v(xdut.xdie.vcas)
-let vds_m1_v = v(xdut.xdie.xcore_x)
+let vds_m1_v = v(xdut.xdie.xcore_x) - v(xdut.xdie.xcore_sm)
 let idd_ma = -i(vdd)*1e3
 let vdd_v = v(vdd)
 let lowgain_high = v(lowgain) gt 0.5*v(vdd)

@@ -56,7 +56,7 @@ rwell nw regen_well {rregen}
 rcathode 0 regen_cathode {rregen}
 xregen regen_anode regen_well regen_cathode scr_regen
 
-.save v(vdd) v(vsrc) v(xmix.gp) v(nw) v(rfin) v(xdut.g) v(xdut.s) v(xdut.xdie.xcore_x) v(iref) i(vsense)
+.save v(vdd) v(vsrc) v(xmix.gp) v(nw) v(rfin) v(xdut.g) v(xdut.s) v(xdut.xdie.xcore_x) v(xdut.xdie.xcore_sm) v(iref) i(vsense)
 .save @q.xregen.qnpn[ic] @q.xregen.qpnp[ie]
 
 .control
@@ -131,8 +131,8 @@ end
 
 * stress of M1 over the whole run
 * M1's drain is the node between M1 and the cascode, named xcore_x in the extracted die
-let m1_vgs = v(xdut.g) - v(xdut.s)
-let m1_vds = v(xdut.xdie.xcore_x) - v(xdut.s)
+let m1_vgs = v(xdut.g) - v(xdut.xdie.xcore_sm)
+let m1_vds = v(xdut.xdie.xcore_x) - v(xdut.xdie.xcore_sm)
 let m1_vgs_max_v = -1e9
 let m1_vgs_min_v = 1e9
 let m1_vds_max_v = -1e9

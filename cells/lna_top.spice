@@ -10,10 +10,12 @@ xdie rfin g s rfout vbias iref en lowgain lowpower nw vdd vss lna_die
 xlsh rfin vss coil l=8.35
 
 * input network
-xlg rfin a coil l=7.8
+* Lg of 6.9 nH and Ls of 0.4 nH put the S11 minimum at 2.6 GHz at tt, above the band, because the
+* low-gain switch in M1's source costs noise, and the lower Lg holds the low-power noise figure
+* under 4.5 dB at slow_hot while S11 stays under -12 dB across the band
+xlg rfin a coil l=6.9
 xpass a gate_in s vbias rfout vdd vss lna_passives
-* 0.55 nH, down from 0.67, returns the gain that the degeneration switch's 1.6 ohm takes in the default mode
-xls s vss coil l=0.55
+xls s vss coil l=0.4
 
 * gate resistance of M1
 * The extraction holds capacitance only and the kit's nfet has no gate resistance, so the drawing's

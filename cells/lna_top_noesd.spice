@@ -6,12 +6,11 @@
 xdie vss g s rfout vbias iref en lowgain lowpower nw vdd vss lna_die
 
 * input network
-* Lg of 7.7 nH puts the S11 minimum at 2.45 GHz at tt, where lna_top's 7.8 nH puts its own,
+* Lg of 6.55 nH puts the S11 minimum near 2.6 GHz at tt, where lna_top's 6.9 nH puts its own,
 * so both netlists are tuned by one rule
-xlg rfin a coil l=7.7
+xlg rfin a coil l=6.55
 xpass a gate_in s vbias rfout vdd vss lna_passives
-* 0.55 nH, as in lna_top
-xls s vss coil l=0.55
+xls s vss coil l=0.4
 
 * gate resistance of M1
 * The extraction holds capacitance only and the kit's nfet has no gate resistance, so the drawing's
