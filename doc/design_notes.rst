@@ -1093,6 +1093,108 @@ The figures in brackets are those of the model's own transit times. With the dou
 slow_cold reaches 5.06 V at the gate, so the PS margin at the 2 ns rise rests on the bench SCR's
 transit times, which are estimates.
 
+Low-gain mechanism
+------------------
+
+With Lg fixed and the match kept, the voltage at the gate node is set by Lg's L-match, since the
+gate branch must present the same admittance after Lg in either mode. A shunt at the gate alone
+therefore cannot cut M1's swing. A sweep of an ideal model of the input network (Lg 7.8 nH, Cblk
+5.1 pF, Ct 0.6 pF, Ls 0.67 nH, gm set so that gm Ls / Ct is 50 ohm) found no shunt conductance and
+susceptance at the gate, with or without a lower gm, that held S11 under -12 dB while cutting the
+gate-source swing by more than 1.7 dB. A resistance R in M1's source adds R (1 - j fT / f) to the
+gate branch, so the gate-source swing falls by 4.9, 6.8, 9.0 and 10.7 dB at 20, 30, 45 and 60 ohm,
+and a series R and C from the gate to vss then restores S11 under -29 dB in that model.
+
+Series switches in the gate path were rejected. A gate-side switch sits at the 0.5 V gate bias
+and needs about 600 um for 1.5 ohm, and its channel adds near 0.9 pF to a gate whose whole Ct is
+0.6 pF. In M1's source the switch sits at 0 V, 400 um gives 1.6 ohm at tt (635 ohm um, kit nfet,
+1.8 V gate), and its capacitance lands on a node that Ls holds at 10 ohm.
+
+On the transistors the degeneration first failed. Rdeg carries M1's 4.5 mA, so M1's source rose
+by 0.27 V at 60 ohm, while M1's drain stayed at vcas - Vgs2, about 0.44 V, and the source follows
+the gate through the resistor. M1 then reached triode on every peak. At tt on the schematic
+(``signoff sim`` of ``p1db`` at lowgain = 1 on scratch copies) the low-gain P1dB stayed between
+-8.1 and -8.2 dBm for Rdeg from 40 to 60 ohm, against -9.0 dBm in the default mode. The same deck
+with an ideal 1 uH DC path across Rdeg, and with vcas raised to 1.51 V instead, both gave about
+-4.9 dBm at 40 ohm, so the cause was M1's drain headroom and not the average-current feedback of
+the resistor. ``xmcasup`` now pulls vcas to vdd in low gain, where M2's drain at vdd leaves it
+room. With vcas at vdd, the low-gain gain and P1dB at tt were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rdeg
+     - Gain
+     - P1dB, transistors
+   * - 40 ohm
+     - 10.8 dB
+     - -3.7 dBm
+   * - 50 ohm
+     - 9.8 dB
+     - -3.2 dBm
+   * - 60 ohm
+     - 8.8 dB
+     - -2.9 dBm
+   * - 75 ohm
+     - 7.6 dB
+     - -2.8 dBm
+
+(schematic, tt, Csh 0.3 pF, Rsh 400 ohm; default-mode gain 18.8 dB)
+
+Rdeg alone then stopped helping: at 60, 75 and 90 ohm the P1dB stayed near -2.6 to -2.9 dBm,
+because at the 1 dB point M1's drain-source voltage still fell to 0.11 V while its gate-source
+voltage peaked at 1.1 V. The gate shunt was made stronger instead, which takes gate swing from M1
+by loading the gate node past the match and costs S11 margin. The attempts at tt (schematic,
+``signoff sim`` of ``ac``, ``sparam`` and ``p1db`` at lowgain = 1 on scratch copies):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rdeg, Csh, Rsh
+     - Gain step
+     - P1dB, transistors
+     - S11
+   * - 60 ohm, 0.3 pF, 400 ohm
+     - 9.9 dB
+     - -2.6 dBm
+     - -18.2 dB
+   * - 75 ohm, 0.3 pF, 400 ohm
+     - 11.2 dB
+     - -2.6 dBm
+     - -16.9 dB
+   * - 90 ohm, 0.3 pF, 400 ohm
+     - 12.3 dB
+     - -2.9 dBm
+     - -16.0 dB
+   * - 75 ohm, 0.5 pF, 250 ohm
+     - 12.8 dB
+     - -1.2 dBm
+     - -21.0 dB
+   * - 75 ohm, 0.8 pF, 250 ohm
+     - 13.0 dB
+     - -0.8 dBm
+     - -17.7 dB
+   * - 75 ohm, 0.5 pF, 150 ohm
+     - 13.9 dB
+     - +0.1 dBm
+     - -14.4 dB
+
+The mode keeps 75 ohm, 0.5 pF and 200 ohm. The ideal-network sweep above, where a shunt alone
+could not cut the swing, held S11 under -12 dB; the stronger shunt spends S11 margin down to the
+row's -9 dB instead, which the sweep did not allow. A pfet from M1's drain to the output in low gain, to
+steer current, was rejected: its 117 ohm left M2 nearly off and the gain fell to 0.9 dB.
+
+The switch costs the default mode gain. Its 1.6 ohm in M1's source took 0.6 dB at tt and 0.8 dB
+at slow_hot, and Ls was lowered from 0.67 to 0.55 nH to return it, where a retune of Lg from 7.2
+to 8.4 nH did not. The cost to the default mode's compression could not be held to 0.3 dB. At tt
+on the schematic, P1dB fell from -8.24 dBm before the modes to -9.52 dBm (``p1db``, default mode).
+With Ls back at 0.67 nH, shorting the switch returned 0.42 dB of P1dB and 0.82 dB of gain, and
+removing the gate shunt as well changed neither by more than 0.05 dB. A switch of 800 or 1200 um
+returned P1dB to -8.72 and -8.34 dBm, but its own capacitance on M1's source then took the gain to
+18.66 and 18.51 dB, against 19.38 dB before. These are the three recorded attempts, and the
+default mode's P1dB margin stays 1.3 dB short of the budget (the row itself, at least -20 dBm,
+holds by more than 10 dB).
+
 Low-power share
 ---------------
 
@@ -1181,7 +1283,9 @@ The low-power rows all hold on the schematic at every corner (runs: ``signoff si
      - 26.0
 
 The narrowest margin is the noise figure at slow_hot, 0.21 dB under its 4.5 dB limit, and next the
-power over mismatch.
+power over mismatch. These runs predate the drawn core and the retune of Lg and Ls, and on the
+extraction the noise figure at slow_hot rose past the limit (see "Low-power noise figure on the
+drawn core").
 
 Standby in every mode
 ---------------------
@@ -1195,3 +1299,117 @@ signoff/lna.toml standby`` at the four corners, folder ``/tmp/lowpower_standby_c
 The first draft of this bench failed its own freshness check, because a mode pin's source carries a
 few picoamperes of either sign in standby and the sentinel that marks a failed measure was 0 A. The
 sentinel is now 10 A.
+
+Low-power noise figure on the drawn core
+----------------------------------------
+
+On the first extraction of the drawn modes, with Ls at 0.55 nH and Lg at 7.8 nH, the low-power
+noise figure at slow_hot was 4.68 dB, over its 4.5 dB row, and the default mode's was 3.97 dB
+against 3.61 dB before the modes (``signoff sim`` of ``noise`` at slow_hot on the extraction). The
+switch in M1's source is most of the cost. On the schematic at slow_hot, shorting it took the
+default mode from 3.64 to 3.43 dB and the low-power mode from 4.23 to 3.99 dB. A low-Vt switch gave
+3.63 dB, and switches of 600 and 800 um gave 3.61 and 3.62 dB, since their own capacitance on M1's
+source takes back what their lower resistance returns. The drawing adds the rest: the extraction
+holds 63 fF on the gate against 33 fF before (the shunt's capacitor and its feed), 136 fF on pin
+``s`` against 80 fF (the wide bus under the switch) and 199 fF on M1's own source ``sm``. Halving
+Rbias moved the noise figure by under 0.02 dB on the extraction (4.67 dB at 36 kohm).
+
+Lg and Ls were then swept on the extraction at slow_hot (``noise``, ``ac`` and ``sparam`` on
+scratch copies):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ls, Lg
+     - NF, default
+     - S11, default
+     - NF, low power
+     - S11, low power
+   * - 0.55 nH, 7.8 nH
+     - 3.97 dB
+     - -17.2 dB
+     - 4.68 dB
+     - -13.4 dB
+   * - 0.55 nH, 7.2 nH
+     - 3.85 dB
+     - -17.0 dB
+     - 4.55 dB
+     - -14.1 dB
+   * - 0.45 nH, 7.2 nH
+     - 3.81 dB
+     - -14.6 dB
+     - 4.51 dB
+     - -12.3 dB
+   * - 0.4 nH, 7.2 nH
+     - 3.79 dB
+     - -13.4 dB
+     - 4.49 dB
+     - -11.5 dB
+   * - 0.4 nH, 6.9 nH
+     - 3.77 dB
+     - -12.4 dB
+     - 4.46 dB
+     - -10.9 dB
+   * - 0.4 nH, 6.6 nH
+     - 3.74 dB
+     - -11.4 dB
+     - 4.44 dB
+     - -10.1 dB
+
+A lower Lg loses less in the coil, and a lower Ls raises the gain, while both move the S11 minimum
+above the band. The IP takes 0.4 and 6.9 nH, which puts the S11 minimum at 2.6 GHz at tt and keeps
+S11 under -12 dB in the default mode and under -10.8 dB in low power across the band. The default
+mode's S11 margin is spent for it (see "Default-mode budget"). ``lna_top_noesd`` follows with Lg at
+6.55 nH, interpolated from runs at 6.7, 6.8 and 6.9 nH whose S11 minima at tt lay at 2.570, 2.550
+and 2.535 GHz.
+
+Mode settling
+-------------
+
+Both modes step vbias, by about +0.29 V into low gain and -0.06 V into low power, and M1's gate
+follows only through Rbias against the DC block and the gate, a time constant near 200 ns at
+36 kohm. On the schematic the low-power rising edge at slow_hot then took 615 ns to settle within
+0.5 dB, and the low-gain falling edge 492 ns at tt (``modestep``, four corners). Rbias was halved
+to 18 kohm, which brought every edge under 280 ns at every corner on the schematic.
+
+The first mode-change bench ran with gear integration, as ``function`` does, and took about 56 s
+for each 0.9 us of tone, so a 3.5 us run passed its 2-minute limit. Trapezoidal integration with a
+40 ps step is five times faster, and its gain reads 0.08 to 0.26 dB below gear's by the same amount
+before and after each edge. The settled gain of each mode comes from a hold run after the step
+run. Those runs change their drivers with ``alter`` in place, because ``alterparam`` and ``reset``
+reload the kit junctions at their picohm series resistance and undo the bench's correction.
+
+Gain-step rerun
+---------------
+
+The ac deck reruns its own ac analysis in low gain and prints the difference. Its first draft
+compared against ``vdd_v``, a vector of the operating-point plot, which is gone once the ac plot is
+current, so the comparison failed. The deck now keeps the mode and the default-mode gain in
+``set`` variables.
+
+Drawing the modes
+-----------------
+
+The mode logic in ``lna_bias`` first failed DRC twice. The nfet ring's tie stack overlapped the
+first pull-down's ``vss`` riser, so their via2 cuts merged (via2.1a_b), and the tie moved 1.5 um to
+the left. A 0.42 um wide device leaves its via1 short of met2 enclosure (m2.4 and m2.5), so each
+column now has a met2 patch the width of the device.
+
+In ``lna_core`` the 10 um switch fingers under M1 sat 15.3 um from the ring's bottom tap, which
+breaks Magic's latch-up rule LU.2, and tap strips in the row's gaps fixed it. Widening pin ``s``
+past 3 um brought in the wide-met3 spacing of 0.4 um (m3.3cd, met3.3d), and the bus edge moved from
+4.3 to 4.45 um. A 5.73 um ``res_high_po`` is extracted under its own name with the drawn body as its
+length and matches the schematic's generic name, so every new resistor is one straight segment at
+its schematic length, with one contact head at each end as its model has. Every recognition was
+settled on the scratch cell first.
+
+The core's middle group of M1 is contacted from one end only, because the reference fingers' gate
+bars block a met1 link beneath it. A hand estimate puts M1's gate resistance about 1 ohm above the
+6.6 ohm that ``lna_top`` carries. That estimate was not turned into a netlist change, and no run
+covers it; at the model's share of 0.0065 to 0.0115 of F - 1 an ohm, it is worth about 0.02 to
+0.04 dB of noise figure.
+
+In ``lna_die`` the gap between the core and the bias block grew from 3.6 to 6.6 um for the three
+mode controls. Each runs on its own met4 lane, in the order ``lg``, ``lgb``, ``vbias2`` from the
+core, so that no run towards the bias block crosses a later lane, and ``vcas`` takes the last lane
+on met3.
