@@ -19,7 +19,7 @@ Features
 - input 1 dB compression at -8.1 dBm and two-tone IIP3 at +3.0 dBm at typical
 - recovers within 10 ns from a +10 dBm burst at the pad
 - 8.5 mW from a 1.8 V supply, under 11 uA when disabled
-- drawn core of 354 um by 124 um; the coils and the MIM and resistor passives are placed
+- drawn core of 494 um by 124 um; the coils and the MIM and resistor passives are placed
   outside it
 
 The figures of this datasheet come from ``signoff run signoff/lna.toml`` and ``signoff run
@@ -44,7 +44,8 @@ Pins
      - LC tank output to the mixer input pair, DC at ``vdd``
    * - ``iref``
      - in
-     - reference current sink, 100 uA, at most 1.1 V, open when ``en`` is low
+     - reference current sink, 100 uA, at most 1.1 V in the default and low-power modes and at
+       most 1.35 V in low gain, open when ``en`` is low
    * - ``en``
      - in
      - enable, active high, CMOS level of ``vdd``
@@ -61,6 +62,52 @@ Pins
    * - ``nw``
      - test
      - the SCR's N-well, used only by the human-body-model testbench; leave it open
+
+Modes
+-----
+
+Two pins select the mode while ``en`` is high. With ``en`` low the IP is off in every combination
+of them, and neither pin draws current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ``lowgain``
+     - ``lowpower``
+     - Mode
+     - What changes
+   * - 0 (or open)
+     - 0 (or open)
+     - default
+     - nothing
+   * - 1
+     - 0
+     - low gain, for strong signals
+     - a switch in M1's source opens, so 75 ohm degenerates M1; a 0.5 pF and 200 ohm shunt is
+       switched from the gate to ``vss`` to hold the match; ``vcas`` goes to ``vdd`` so that M1 keeps
+       its drain headroom; the reference fingers' own degeneration holds M1's current
+   * - 0
+     - 1
+     - low power, for scanning
+     - a second reference finger joins the mirror, so M1 runs at half its current
+   * - 1
+     - 1
+     - both
+     - both changes at once; no row covers this combination
+
+In low gain the reference pin sits higher by the degeneration's drop, 1.24 V at tt and 1.34 V at
+slow_cold, where the testbench's pfet source delivers 95.0 uA (``sparam`` at lowgain = 1 in the
+same run, extracted). A reference source for this IP must keep its current to 1.35 V.
+
+A mode change settles within 0.5 dB of the new mode's gain within 320 ns of either edge of either
+pin at every corner (``modestep``, a -40 dBm tone, each pin driven through 1 kohm with a 1 ns
+edge). The slowest edge is ``lowgain`` falling, because the gate then discharges the low-gain
+mode's 0.29 V of extra bias through Rbias.
+
+.. include:: datasheet_modes.rst
+
+The transistor P1dB is given at tt only, as the specification takes it, and every other P1dB and
+IIP3 is the model's. The low-power worst power is the highest of the 20 mismatch samples at tt.
 
 Operating range
 ---------------
@@ -116,12 +163,13 @@ range's own limits.
      - the junctions of the enable switch and the reference pair
    * - ``rfin``
      - no DC source; RF input at most +2 dBm from 50 ohm
-     - the pad is held at ``vss`` through Lsh. At +2 dBm M1's gate-source peak is 1.85 V and at
-       +3 dBm it is 2.01 V, against 1.95 V, the upper end of the range over which the kit's
-       documentation (SkyWater SKY130 PDK, Device Details, 1.8V NMOS FET, "Operating Voltages
-       where SPICE models are valid") gives nfet_01v8 its models. Runs: ``overdrive`` at tt with
-       the burst at 0, +2, +3 and +4 dBm, with and without the SCR's bench model on ``nw``, the
-       same within 3 mV (extracted, outside CI)
+     - the pad is held at ``vss`` through Lsh. At +2 dBm M1's gate-source peak is 1.91 V, against
+       1.95 V, the upper end of the range over which the kit's documentation (SkyWater SKY130 PDK,
+       Device Details, 1.8V NMOS FET, "Operating Voltages where SPICE models are valid") gives
+       nfet_01v8 its models, and the low-gain shunt's open switch sees at most 1.61 V. Run:
+       ``overdrive`` at tt with the burst at +2 dBm (extracted, outside CI, on the circuits of the
+       modes). Before the modes the peak was 1.85 V at +2 dBm and 2.01 V at +3 dBm, with and without
+       the SCR's bench model on ``nw`` the same within 3 mV
    * - ``rfout``
      - no DC source
      - the tank holds it at ``vdd`` through Ld

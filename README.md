@@ -32,7 +32,7 @@ Every cell is a hand-written SPICE subcircuit in `cells/`, using the PDK's devic
 
 | Cell | Contents |
 |---|---|
-| `lna_core` | M1 input and M2 cascode (45 fingers of 5.3 um by 0.15 um each), and the reference pair of one M1 finger under one M2 finger |
+| `lna_core` | M1 input and M2 cascode (45 fingers of 5.3 um by 0.15 um each), the two reference pairs of one M1 finger under one M2 finger, and the low-gain degeneration and gate shunt with their switches |
 | `lna_bias` | reference entry through a low-Vt pfet enable switch, switched `vcas` divider, enable inverter, bias pull-down, RF bypass |
 | `esd_scr` | SCR as kit junction diodes, three `diode_pd2nw_05v5` trigger diodes of 960 um2, an 11 V N+ junction from `vss` to the pad, MIM well capacitor |
 | `rail_clamp` | `res_high_po` and MIM trigger RC, three inverters, 2.4 mm nfet_01v8 clamp, 2000 um2 reverse diode from `vss` to `vdd` |
@@ -60,7 +60,7 @@ Every cell is a hand-written SPICE subcircuit in `cells/`, using the PDK's devic
 `layout/` mirrors `cells/`: one gdstk script draws each block (`lna_core.py`, `esd_scr.py`,
 `lna_bias.py`, `rail_clamp.py`), `devices.py` holds the kit-device drawings they share, and
 `lna_die.py` places and wires the four blocks, side by side on a common `vss` rail, with a
-`vdd` rail over the bias block and the supply clamp. It is 354.2 um by 124 um. Every port is
+`vdd` rail over the bias block and the supply clamp. It is 493.7 um by 124 um. Every port is
 labelled on met3 in the top cell, `nw` too. The GDS files of `lna_die` and of each block are
 built by `make gds` into `build/gds/` and are never committed. `layout/lna_die.py --out
 build/gds scratch` writes the scratch cell of one device of each kind (`layout/scratch.py`).
@@ -73,8 +73,8 @@ Python module named by `PYTHON_EXE`).
 | Block | Size | Layout |
 |---|---|---|
 | `esd_scr` | 152.9 um by 51.3 um | four anode fingers in their wells, each with its N+ strip on `nw` and an N+ cathode on `vss` outside the well, the 11 V N+ pad junction to `vss` under the pad pin, the trigger string of three 80 um by 12 um junctions in their own wells, and the three well capacitors |
-| `lna_core` | 39.4 um by 25.2 um | M1 row with the reference finger in the middle and a dummy at each end, M2 row above it in the same order, M1's gate fingers contacted at both ends |
-| `lna_bias` | 64 um by 84 um | the two bypass MIMs, the divider resistors and the five transistors |
+| `lna_core` | 71.9 um by 69 um | M1 row of three groups of 15 fingers with a reference finger between each two and a dummy at each end, M2 row above it in the same order, the low-gain switch of 40 fingers of 10 um under M1 on a source bus of its own, the two halves of Rdeg, the gate shunt (16 um MIM, 200 ohm, its switch), and a column with the reference fingers' degeneration resistors and switches |
+| `lna_bias` | 168 um by 84 um | the two bypass MIMs, the divider resistors, the five transistors of the enable and bias, and the mode logic (the en-gated pull-downs, two nand gates and their inverters, the vcas pull-up and the second reference gate's switches) |
 | `rail_clamp` | 87.2 um by 98 um | 96 clamp fingers of 25 um in a tap ring, the trigger RC, the inverters and the driver, and at the right the reverse diode from `vss` to `vdd`, five N+ strips of 4.2 um by 95.2 um between P+ tap columns |
 
 Magic extracts the core, and netgen matches it to `cells/lna_die.spice`. `make extract` then
