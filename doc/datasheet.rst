@@ -167,8 +167,9 @@ range's own limits.
        1.95 V, the upper end of the range over which the kit's documentation (SkyWater SKY130 PDK,
        Device Details, 1.8V NMOS FET, "Operating Voltages where SPICE models are valid") gives
        nfet_01v8 its models, and the low-gain shunt's open switch sees at most 1.61 V. Run:
-       ``overdrive`` at tt with the burst at +2 dBm (extracted, outside CI, at ab083ef). Before the modes the peak was 1.85 V at +2 dBm and 2.01 V at +3 dBm, with and without
-       the SCR's bench model on ``nw`` the same within 3 mV
+       ``overdrive`` at tt with the burst at +2 dBm (extracted, outside CI, at ab083ef).
+       Before the modes the peak was 1.85 V at +2 dBm and 2.01 V at +3 dBm, with and without the
+       SCR's bench model on ``nw`` the same within 3 mV
    * - ``rfout``
      - no DC source
      - the tank holds it at ``vdd`` through Ld

@@ -1419,12 +1419,12 @@ Overdrive with the gate shunt
 
 After the modes the default mode's recovery from the +10 dBm burst rose from 8 ns to 115 ns at tt
 (66 to 115 ns over the corners, still under the 1 us row). A copy of the overdrive bench at tt that
-also wrote the gate and the shunt's switch node gs2 (extracted, at ab083ef) showed why. The
-shunt's switch is open in the default mode, so gs2 follows the gate through the 0.5 pF
-capacitor, and on the burst's negative peaks the switch's drain junction conducts (gs2 down to
--0.96 V). That charges gs2 to +2.2 V, and the current into the gate lifts the gate's DC by
+also wrote the gate and the shunt's switch node ``gs2`` (extracted, at ab083ef) showed why. The
+shunt's switch is open in the default mode, so ``gs2`` follows the gate through the 0.5 pF
+capacitor, and on the burst's negative peaks the switch's drain junction conducts (``gs2`` down to
+-0.96 V). That charges ``gs2`` to +2.2 V, and the current into the gate lifts the gate's DC by
 45 mV, from 0.836 V to 0.881 V, just after the burst. The gate then returns through Rbias, 0.848 V
 at 600 ns and 0.837 V at 1 us, and the gain stays up to 1 dB high meanwhile. During the +10 dBm
-burst gs2 peaks at 4.8 V, beyond the open switch's rating. At +2 dBm, the RF input rating, it
+burst ``gs2`` peaks at 4.8 V, beyond the open switch's rating. At +2 dBm, the RF input rating, it
 stays between -0.77 and +1.61 V while M1's gate-source peak is 1.91 V, so the rating holds with
 the shunt in place.
