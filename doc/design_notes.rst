@@ -1403,11 +1403,16 @@ length and matches the schematic's generic name, so every new resistor is one st
 its schematic length, with one contact head at each end as its model has. Every recognition was
 settled on the scratch cell first.
 
-The core's middle group of M1 is contacted from one end only, because the reference fingers' gate
-bars block a met1 link beneath it. A hand estimate puts M1's gate resistance about 1 ohm above the
-6.6 ohm that ``lna_top`` carries. That estimate was not turned into a netlist change, and no run
-covers it; at the model's share of 0.0065 to 0.0115 of F - 1 an ohm, it is worth about 0.02 to
-0.04 dB of noise figure.
+The core's middle group of M1 was at first contacted at its top gate bar only, because the
+reference fingers' bottom gate bars blocked the met1 link beneath it, and the first reference
+finger's source drop on met2 and the vbias riser on met3 blocked the layers above. A hand estimate
+put that about 1 ohm above the 6.6 ohm of gate resistance that ``lna_top`` carries. A met4 jumper
+of 2.76 um, with a met1-to-met4 stack in each gap, now joins the middle group's bottom bar to the
+first group's, so all 45 fingers are contacted at both ends as the estimate assumes. The jumper
+carries about a sixth of the gate current, and at the kit's via and met4 resistances it adds about
+0.1 ohm, which no netlist carries. It adds 2.5 fF on the gate in the extraction, and the low-power
+noise figure at slow_hot rose by 0.011 dB for it (``noise`` at slow_hot before and after,
+extracted).
 
 In ``lna_die`` the gap between the core and the bias block grew from 3.6 to 6.6 um for the three
 mode controls. Each runs on its own met4 lane, in the order ``lg``, ``lgb``, ``vbias2`` from the

@@ -182,6 +182,16 @@ def draw_lna_core(lib):
     top_a, top_c = m1[0]["gate"]["top"], m1[2]["gate"]["top"]
     box(cell, "met1", top_a[2], top_a[1], top_c[0], top_a[3])
 
+    # Jump the middle group's bottom bar to the first group's on met4, because the first reference
+    # finger's source drop blocks met2 and its gate riser blocks met3 beneath the row.
+    jump_y0, jump_y1 = row1 - 0.64, row1 + 0.96
+    pads = ((col(mains[0] + main_fingers) + 0.3, col(references[0]) - 0.4),
+            (col(references[0] + 1) + 0.5, col(mains[1]) - 0.3))
+    for (x0, x1), bar in zip(pads, (m1[0]["gate"]["bottom"], m1[1]["gate"]["bottom"])):
+        via_stack(cell, x0, jump_y0, x1, jump_y1, "met1", "met4")
+        box(cell, "met1", min(x0, bar[2]), bar[1], max(x1, bar[0]), bar[3])
+    box(cell, "met4", pads[0][0], jump_y0, pads[1][1], jump_y1)
+
     # run the gate up the left gap
     via_stack(cell, link_left - 0.3, row1 - 0.49, link_left + 0.3, top1 + 0.49, "met1", "met3")
     g_x0, g_x1 = link_left - 0.75, link_left + 0.75
