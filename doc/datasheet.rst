@@ -12,18 +12,20 @@ turns it off, and an RC-triggered NMOS clamps the supply.
 Features
 --------
 
-- 19.1 dB voltage gain at 2.44 GHz into a mixer input pair, 2.7 dB noise figure at typical
-- pad protection included, costing 0.20 dB of noise figure at typical
-- input match better than -17 dB from 2.40 to 2.48 GHz at every corner, Rollett K of at least 15
+- 19.7 dB voltage gain at 2.44 GHz into a mixer input pair, 2.8 dB noise figure at typical
+- pad protection included, costing 0.21 dB of noise figure at typical
+- input match better than -12 dB from 2.40 to 2.48 GHz at every corner, Rollett K of at least 12
   from 0.1 to 20 GHz
-- input 1 dB compression at -8.1 dBm and two-tone IIP3 at +3.0 dBm at typical
-- recovers within 10 ns from a +10 dBm burst at the pad
-- 8.5 mW from a 1.8 V supply, under 11 uA when disabled
+- input 1 dB compression at -9.9 dBm and two-tone IIP3 at +0.3 dBm at typical
+- a low-gain mode 13 dB down with its input 1 dB compression at -1.6 dBm, and a low-power mode at
+  half the current, 4.8 mW at the worst of 20 mismatch samples
+- recovers within 120 ns from a +10 dBm burst at the pad
+- 8.5 mW from a 1.8 V supply, under 12 uA when disabled
 - drawn core of 494 um by 124 um; the coils and the MIM and resistor passives are placed
   outside it
 
 The figures of this datasheet come from ``signoff run signoff/lna.toml`` and ``signoff run
-signoff/core.toml`` in CI at commit 359c60f, the circuits, benches and model of this datasheet. The
+signoff/core.toml`` in CI at commit 0c8206b, the circuits, benches and model of this datasheet. The
 features above are the extracted figures at tt from the table below.
 
 Pins
@@ -221,33 +223,35 @@ same run, model):
      - Input P1dB
      - Two-tone IIP3
    * - tt
-     - 19.35 dB
-     - 2.57 dB
-     - -8.35 dBm
-     - 3.3 dBm
+     - 19.96 dB
+     - 2.53 dB
+     - -10.50 dBm
+     - 0.4 dBm
    * - slow_hot
-     - 18.36 dB
-     - 3.57 dB
-     - -12.66 dBm
-     - -2.2 dBm
+     - 18.55 dB
+     - 3.55 dB
+     - -14.40 dBm
+     - -3.9 dBm
    * - slow_cold
-     - 19.25 dB
-     - 2.15 dB
-     - -12.69 dBm
-     - -2.0 dBm
+     - 19.83 dB
+     - 2.09 dB
+     - -14.58 dBm
+     - -3.8 dBm
    * - fast_cold
-     - 19.26 dB
-     - 1.85 dB
-     - -6.16 dBm
-     - 4.9 dBm
+     - 20.26 dB
+     - 1.79 dB
+     - -9.34 dBm
+     - 1.6 dBm
 
-The transistors give 19.11 dB of gain and 2.71 dB of noise figure at tt, and 18.14 dB and
-3.61 dB at slow_hot (extracted). At tt the model's P1dB at the seven step powers of the
-transistor transient lies 0.05 dB from the transistors' -8.05 dBm. The model's IIP3 comes from a1
+These are the default mode's. The model gives each mode's gain, P1dB and IIP3 from block
+simulations with the mode pins set, and the table of modes above carries them. The transistors
+give 19.74 dB of gain and 2.76 dB of noise figure at tt, and 18.34 dB and 3.78 dB at slow_hot
+(extracted). At tt the model's P1dB at the seven step powers of the transistor transient lies
+0.02 dB from the transistors' -9.86 dBm. The model's IIP3 comes from a1
 and a3 of the DC sweep, so it leaves out the RF compression of the stage. The ``twotone`` bench
 measures the transistors' IIP3 at tt from two tones at 2.44 and 2.45 GHz of -25 dBm each over one
-beat period: 2.96 dBm (2.78 dBm from the lower product and 3.15 dBm from the upper), 0.32 dB under
-the model's 3.28 dBm (extracted and model).
+beat period: 0.32 dBm (0.20 dBm from the lower product and 0.43 dBm from the upper), 0.09 dB
+under the model's 0.41 dBm (extracted and model).
 
 Curves
 ------
@@ -334,22 +338,24 @@ gate voltages at the worst corner of each, pad / gate, with the gate against ``v
      - 2 ns rise
      - 10 ns rise
    * - PS, pad positive against ``vss``
-     - 4.83 / 4.99 V (slow_cold)
+     - 4.83 / 4.88 V (slow_cold)
      - 2.44 / 2.27 V (slow_hot)
    * - NS, pad negative against ``vss``
-     - 6.11 / 5.57 V (slow_hot)
+     - 6.13 / 5.22 V (slow_cold)
      - 1.68 V (fast_cold) / 1.53 V (slow_cold)
    * - PD, pad positive against ``vdd``
-     - 6.05 / 5.01 V (slow_cold)
+     - 6.08 / 4.84 V (slow_cold)
      - 3.21 / 2.26 V (slow_hot)
    * - ND, pad negative against ``vdd``
-     - 7.87 / 5.57 V (slow_hot)
+     - 7.89 / 5.16 V (slow_hot)
      - 4.38 / 1.53 V (slow_hot)
 
 At a 10 ns rise every mode stays under 5 V at every corner. At a 2 ns rise, which the standard
 allows, PS stays under 5 V, while NS and ND take the shunt coil's L dI/dt beside a pad junction
 that the pad capacitance limits to 49 um2, and PD adds the reverse diode's drop to the SCR's. The
-table above gives each mode's larger peak, and ``doc/design_notes.rst`` gives every corner.
+table above gives each mode's larger peak. The 10 ns column comes from the same bench at
+359c60f, before the modes, with the same clamp, and was not repeated on the circuits of the modes;
+``doc/design_notes.rst`` gives every corner.
 
 The charged-device figures are not given: the ``cdm`` bench is built, but the standard's waveform
 table for the small verification module was not available to fit its RLC, so the bench stops
@@ -357,7 +363,9 @@ before it simulates and its rows print as not measured.
 
 A strong RF signal does not fire the clamp. With a +10 dBm burst of 200 ns at 2.45 GHz on top of a
 -40 dBm carrier (``overdrive`` bench in the same run, extracted), the bench SCR's NPN carries at
-most 0.38 nA, the gain is back within 0.5 dB of its value before the burst within 8.2 ns at every
-corner, and the clamp's well keeps at most 310 mV (slow_hot) a microsecond later, which moves S11
-and the gain by much less than half their margins. M1's gate swings from -2.6 to +3.7 V under that
-burst, which is why the RF input is rated at +2 dBm above.
+most 0.68 uA (slow_hot), the gain is back within 0.5 dB of its value before the burst within
+115 ns at every corner, and the clamp's well keeps at most 186 mV (slow_hot) a microsecond later.
+The recovery is slower than the 8.2 ns before the modes because the low-gain shunt's open switch
+rectifies the burst and lifts the gate's DC, which returns through Rbias (design notes). M1's
+gate swings from -2.0 to +3.7 V under that burst at tt (extracted, at ab083ef, outside CI), which
+is why the RF input is rated at +2 dBm above.

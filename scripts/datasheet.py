@@ -233,9 +233,11 @@ def mode_cell(rows, source, typical):
         tag = "model" if row.bench == "model" else "extracted"
         if pick is None:
             return "not measured"
-        if typical and pick[1] == "tt":
+        # the mode's own pin is named by the table's line, so it is left out of the place
+        where = " ".join(word for word in pick[1].split() if not word.startswith(("lowgain=", "lowpower=")))
+        if typical and where == "tt":
             return f"{number(pick[0])} ({tag})"
-        return f"{number(pick[0])} ({tag}, {place(pick[1])})"
+        return f"{number(pick[0])} ({tag}, {place(where)})"
     if source[0] == "gain":
         # low-gain gain: the default mode's gain less the step printed in the same ac run
         gain, step = by_name(rows, source[0]), by_name(rows, source[1])
