@@ -125,41 +125,60 @@ Targets outside `make test`:
 ## Results
 
 The figures below come from `signoff run signoff/lna.toml` and `signoff run signoff/core.toml`
-in CI at commit 359c60f, and both runs end `SIGNOFF PASS`. The transistor rows are on the
+in CI at commit 0c8206b, and both runs end `SIGNOFF PASS`. The transistor rows are on the
 extracted `lna_die` with the lumped coils, the schematic `lna_passives`, the estimated wire loads
 of `lna_top` and the estimated gate resistance of M1, which is why `signoff` marks them "on the
 schematic". The model rows come from `lna/model.py` through the `model` bench.
-`doc/datasheet.rst` gives the same rows with their curves.
+`doc/datasheet.rst` gives the same rows with their curves and a table of modes.
 
 | Row | Limit | tt | Worst corner | Worst |
 |---|---|---|---|---|
-| Voltage gain at 2.44 GHz | at least 14 dB | 19.11 dB | slow_hot | 18.14 dB |
-| Voltage gain over 20 mismatch samples | at least 14 dB | | slow_hot | 17.93 dB |
-| Noise figure at 2.44 GHz | at most 4.5 dB | 2.71 dB | slow_hot | 3.61 dB |
-| S11, 2.40 to 2.48 GHz | at most -9 dB | -25.7 dB | fast_cold | -17.3 dB |
-| Rollett K, 0.1 to 20 GHz | above 1 | 18.6 | fast_cold | 15.6 |
-| Input 1 dB compression | at least -20 dBm | -8.05 dBm | tt only | |
-| Input 1 dB compression on the model | at least -20 dBm | -8.35 dBm | slow_cold | -12.7 dBm |
-| Model against transistors, input 1 dB compression | within 1 dB | 0.05 dB | tt only | |
-| Two-tone IIP3 on the model (stretch) | at least -10 dBm | 3.3 dBm | slow_hot | -2.2 dBm |
-| Two-tone IIP3 on the transistors (project stretch row) | at least -10 dBm | 3.0 dBm | tt only | |
-| Voltage gain on the model (project row) | at least 14 dB | 19.35 dB | slow_hot | 18.36 dB |
-| Standby current at 1.98 V, 125 C | at most 30 uA | 2.7 uA | fast_cold | 10.6 uA |
+| Voltage gain at 2.44 GHz | at least 14 dB | 19.74 dB | slow_hot | 18.34 dB |
+| Voltage gain over 20 mismatch samples | at least 14 dB | | slow_hot | 18.06 dB |
+| Noise figure at 2.44 GHz | at most 4.5 dB | 2.76 dB | slow_hot | 3.78 dB |
+| S11, 2.40 to 2.48 GHz | at most -9 dB | -13.5 dB | slow_hot | -12.5 dB |
+| Rollett K, 0.1 to 20 GHz | above 1 | 14.9 | fast_cold | 12.8 |
+| Input 1 dB compression | at least -20 dBm | -9.86 dBm | tt only | |
+| Input 1 dB compression on the model | at least -20 dBm | -10.50 dBm | slow_cold | -14.58 dBm |
+| Model against transistors, input 1 dB compression | within 1 dB | 0.02 dB | tt only | |
+| Two-tone IIP3 on the model (stretch) | at least -10 dBm | 0.4 dBm | slow_hot | -3.9 dBm |
+| Two-tone IIP3 on the transistors (project stretch row) | at least -10 dBm | 0.3 dBm | tt only | |
+| Voltage gain on the model (project row) | at least 14 dB | 19.96 dB | slow_hot | 18.55 dB |
+| Standby current at 1.98 V, 125 C, every mode pin combination | at most 30 uA | 2.8 uA | fast_cold | 11.4 uA |
 | Supply power | at most 16 mW | 8.5 mW | tt only | |
 | Supply power over 20 mismatch samples | at most 16 mW | | tt | 9.2 mW |
-| Whole circuit from power-up, gain | at least 14 dB | 18.7 dB | slow_hot | 17.5 dB |
-| Noise-figure cost of the protection (stretch) | at most 0.4 dB | 0.20 dB | slow_hot | 0.23 dB |
-| Recovery after a +10 dBm burst (project row) | at most 1 us | 0.0082 us | every corner | 0.0082 us |
-| Clamp NPN current in that burst (project row) | at most 1 mA | 2.0e-6 mA | slow_hot | 3.8e-4 mA |
-| `iref` voltage at 100 uA (project row) | at most 1.1 V | 0.89 V | slow_cold | 0.96 V |
+| Whole circuit from power-up, gain | at least 14 dB | 19.4 dB | slow_hot | 17.8 dB |
+| Noise-figure cost of the protection (stretch) | at most 0.4 dB | 0.21 dB | slow_hot | 0.25 dB |
+| Recovery after a +10 dBm burst (project row) | at most 1 us | 0.115 us | tt | 0.115 us |
+| Clamp NPN current in that burst (project row) | at most 1 mA | 3.5e-6 mA | slow_hot | 6.8e-4 mA |
+| `iref` voltage at 100 uA (project row) | at most 1.1 V | 0.90 V | slow_cold | 0.97 V |
 | Current delivered into `iref` (project row) | at least 95 uA | 98.8 uA | slow_cold | 96.3 uA |
 | Lsh against the value implied by the pad capacitance (project row, tt) | within 5 % | 0.15 % | tt only | |
 | Pad capacitance of `lna_die` at 0 V (project row, `signoff/core.toml`) | 283 to 600 fF | 510 fF | slow_hot | 593 fF |
+| Low gain: gain step (project row) | 10 to 16 dB | 13.25 dB | slow_hot | 12.56 dB |
+| Low gain: S11 (project row) | at most -9 dB | -24.1 dB | slow_hot | -18.2 dB |
+| Low gain: Rollett K (project row) | above 1 | 81.4 | fast_cold | 65.7 |
+| Low gain: input 1 dB compression (project row) | at least -2 dBm | -1.64 dBm | tt only | |
+| Low gain: input 1 dB compression on the model (project row) | at least -10 dBm | -2.02 dBm | slow_hot | -8.64 dBm |
+| Low gain: noise figure (project stretch row) | at most 12 dB | 8.68 dB | slow_hot | 10.18 dB |
+| Low power: supply power over 20 mismatch samples (project row) | at most 5.0 mW | | tt | 4.80 mW |
+| Low power: gain (project row) | at least 14 dB | 17.07 dB | slow_hot | 15.67 dB |
+| Low power: noise figure (project row) | at most 4.5 dB | 3.23 dB | slow_hot | 4.47 dB |
+| Low power: S11 (project row) | at most -9 dB | -11.4 dB | slow_hot | -10.9 dB |
+| Low power: Rollett K (project row) | above 1 | 19.5 | fast_cold | 16.8 |
+| Gain settled within 0.5 dB after a `lowgain` edge (project row) | at most 500 ns | 311 ns | tt, slow_cold | 311 ns |
+| Gain settled within 0.5 dB after a `lowpower` edge (project row) | at most 500 ns | 213 ns | slow_hot | 320 ns |
 
-The human-body-model rows are stretch rows and gate nothing. At a 10 ns rise every mode stays
-under 5 V. At a 2 ns rise PS stays under 5 V (4.83 V at the pad at slow_cold), while NS
-(6.11 V), PD (6.05 V) and ND (7.87 V) do not, each after three recorded attempts in
-`doc/design_notes.rst`. The four charged-device stretch rows print as not measured, because the
+The default mode paid for the modes: against the CI run at 359c60f, before them, S11's worst
+margin fell from 8.3 to 3.5 dB, P1dB at tt from -8.05 to -9.86 dBm and the transistors' IIP3 from
+3.0 to 0.3 dBm, each beyond the 0.3 dB that the modes were to cost, while the gain rose and the
+noise figure rose by 0.17 dB at slow_hot. The design notes give the cause (the low-gain switch in
+M1's source) and the attempts. The low-power noise figure at slow_hot holds by 0.026 dB.
+
+The human-body-model rows are stretch rows and gate nothing. At a 2 ns rise PS stays under 5 V
+(4.83 V at the pad at slow_cold), while NS (6.13 V), PD (6.08 V) and ND (7.89 V) do not, each
+after three recorded attempts in `doc/design_notes.rst`; at a 10 ns rise every mode stayed under
+5 V in the run at 359c60f. The four charged-device stretch rows print as not measured, because the
 standard's waveform table that the `cdm` bench needs is not on this machine; that bench stands in
 `signoff/pending`. `make hbm` runs the discharge bench on its own at every corner. Everything that
 is not met stands in `signoff/pending` with its reason, and `make test` prints that list before the
