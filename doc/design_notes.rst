@@ -1185,15 +1185,15 @@ row's -9 dB instead, which the sweep did not allow. A pfet from M1's drain to th
 steer current, was rejected: its 117 ohm left M2 nearly off and the gain fell to 0.9 dB.
 
 The switch costs the default mode gain. Its 1.6 ohm in M1's source took 0.6 dB at tt and 0.8 dB
-at slow_hot, and Ls was lowered from 0.67 to 0.55 nH to return it, where a retune of Lg from 7.2
-to 8.4 nH did not. The cost to the default mode's compression could not be held to 0.3 dB. At tt
+at slow_hot on the schematic, and Ls was first lowered from 0.67 to 0.55 nH to return it, where a
+retune of Lg from 7.2 to 8.4 nH did not. On the extraction Lg and Ls moved again, to 6.9 and
+0.4 nH (see "Low-power noise figure on the drawn core"). The cost to the default mode's compression could not be held to 0.3 dB. At tt
 on the schematic, P1dB fell from -8.24 dBm before the modes to -9.52 dBm (``p1db``, default mode).
 With Ls back at 0.67 nH, shorting the switch returned 0.42 dB of P1dB and 0.82 dB of gain, and
 removing the gate shunt as well changed neither by more than 0.05 dB. A switch of 800 or 1200 um
 returned P1dB to -8.72 and -8.34 dBm, but its own capacitance on M1's source then took the gain to
-18.66 and 18.51 dB, against 19.38 dB before. These are the three recorded attempts, and the
-default mode's P1dB margin stays 1.3 dB short of the budget (the row itself, at least -20 dBm,
-holds by more than 10 dB).
+18.66 and 18.51 dB, against 19.38 dB before. These are the three recorded attempts on the schematic. The final figures on the extraction are
+in "Default-mode budget".
 
 Low-power share
 ---------------
@@ -1433,3 +1433,70 @@ at 600 ns and 0.837 V at 1 us, and the gain stays up to 1 dB high meanwhile. Dur
 burst ``gs2`` peaks at 4.8 V, beyond the open switch's rating. At +2 dBm, the RF input rating, it
 stays between -0.77 and +1.61 V while M1's gate-source peak is 1.91 V, so the rating holds with
 the shunt in place.
+
+Default-mode budget
+-------------------
+
+The modes were to cost every row of the default mode at most 0.3 dB of its margin. Against the CI
+run at 359c60f, before the modes, the CI run at 0c8206b gives, at each row's worst corner
+(extracted, model where marked):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Before
+     - After
+     - Margin change
+   * - Gain
+     - 18.14 dB (slow_hot)
+     - 18.34 dB (slow_hot)
+     - +0.20 dB
+   * - Noise figure
+     - 3.61 dB (slow_hot)
+     - 3.78 dB (slow_hot)
+     - -0.17 dB
+   * - S11
+     - -17.27 dB (fast_cold)
+     - -12.46 dB (slow_hot)
+     - -4.81 dB
+   * - Rollett K
+     - 15.59 (fast_cold)
+     - 12.78 (fast_cold)
+     - -2.81
+   * - P1dB, transistors
+     - -8.05 dBm (tt)
+     - -9.86 dBm (tt)
+     - -1.81 dB
+   * - P1dB, model
+     - -12.69 dBm (slow_cold)
+     - -14.58 dBm (slow_cold)
+     - -1.89 dB
+   * - IIP3, transistors (stretch)
+     - 2.96 dBm (tt)
+     - 0.32 dBm (tt)
+     - -2.64 dB
+   * - Noise-figure cost of the protection (stretch)
+     - 0.23 dB (slow_hot)
+     - 0.25 dB (slow_hot)
+     - -0.02 dB
+   * - Supply power over mismatch
+     - 9.2 mW (tt)
+     - 9.21 mW (tt)
+     - about 0
+
+S11, the compression point and the intercept miss the budget, and K falls but stays above 12.
+Each follows from the low-gain switch in M1's source. Its resistance and its capacitance on the
+source cost about 0.2 dB of noise figure at slow_hot on the schematic, which a wider or low-Vt
+switch does not return (see "Low-power noise figure on the drawn core"), and Lg and Ls were then
+moved to 6.9 and 0.4 nH to hold the low-power noise figure under its row. That raises the gate's
+Q, which spends S11 margin and raises M1's gate swing at a given input, so the input P1dB and
+IIP3 fall by about as much as the gain rises. The attempts that kept the budget for one row broke
+it for another. With Lg at 7.8 nH and Ls at 0.55 nH, S11 kept -17.2 dB at slow_hot, but the
+low-power noise figure failed its row at 4.68 dB, and P1dB at tt was 1.2 dB short of the budget
+(-9.25 dBm, ``p1db`` at tt on the extraction). Switches of 800 and 1200 um returned P1dB to within
+0.4 dB on the schematic but took 0.7 to 0.9 dB of gain. A switch at the ground end of Ls, where its
+capacitance would be shorted by its own resistance in the default mode, was considered and not
+built: in low gain its capacitance, open, sits across Rdeg, and an estimate with 1 pF at 2.44 GHz
+gives the degeneration a capacitive part that M1's feedback turns into a negative input
+resistance. Every row still holds, by 3.5 dB for S11 and by over 10 dB for P1dB.
