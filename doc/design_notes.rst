@@ -1493,8 +1493,8 @@ moved to 6.9 and 0.4 nH to hold the low-power noise figure under its row. That r
 Q, which spends S11 margin and raises M1's gate swing at a given input, so the input P1dB and
 IIP3 fall by about as much as the gain rises. The attempts that kept the budget for one row broke
 it for another. With Lg at 7.8 nH and Ls at 0.55 nH, S11 kept -17.2 dB at slow_hot, but the
-low-power noise figure failed its row at 4.68 dB, and P1dB at tt was 1.2 dB short of the budget
-(-9.25 dBm, ``p1db`` at tt on the extraction). Switches of 800 and 1200 um returned P1dB to within
+low-power noise figure failed its row at 4.68 dB, and P1dB at tt fell by 1.2 dB (-9.25 dBm,
+``p1db`` at tt on the extraction). Switches of 800 and 1200 um returned P1dB to within
 0.4 dB on the schematic but took 0.7 to 0.9 dB of gain. A switch at the ground end of Ls, where its
 capacitance would be shorted by its own resistance in the default mode, was considered and not
 built: in low gain its capacitance, open, sits across Rdeg, and an estimate with 1 pF at 2.44 GHz
