@@ -43,8 +43,8 @@ xmgip lg lgb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1
 xmgin lg lgb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
 
 * low-gain cascode level
-* In low gain vcas goes to vdd, because Rdeg lifts M1's source by 0.27 V and its swing follows the gate;
-* M1's drain then keeps 0.4 V. M2's drain sits at vdd, so it keeps its own headroom.
+* In low gain vcas goes to vdd, because Rdeg lifts M1's source by 0.34 V and the source follows the gate,
+* which put M1 into triode at vcas's divider level. M2's drain sits at vdd, so it keeps its own headroom.
 xmcasup vcas lgb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1
 
 * low-power logic

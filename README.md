@@ -36,7 +36,7 @@ Every cell is a hand-written SPICE subcircuit in `cells/`, using the PDK's devic
 | `lna_bias` | reference entry through a low-Vt pfet enable switch, switched `vcas` divider, enable inverter, bias pull-down, RF bypass |
 | `esd_scr` | SCR as kit junction diodes, three `diode_pd2nw_05v5` trigger diodes of 960 um2, an 11 V N+ junction from `vss` to the pad, MIM well capacitor |
 | `rail_clamp` | `res_high_po` and MIM trigger RC, three inverters, 2.4 mm nfet_01v8 clamp, 2000 um2 reverse diode from `vss` to `vdd` |
-| `lna_passives` | MIM DC block, 36 kohm gate-bias resistor, MIM gate-source capacitor, MIM tank capacitor, de-Q resistor |
+| `lna_passives` | MIM DC block, 18 kohm gate-bias resistor, MIM gate-source capacitor, MIM tank capacitor, de-Q resistor |
 | `coil` | lumped coil with a Q of 10 at 2.44 GHz and the DC resistance of a real winding |
 | `lna_die` | the assembled core |
 | `lna_top` | the IP, `lna_die` with the passives and coils |
