@@ -1500,3 +1500,13 @@ capacitance would be shorted by its own resistance in the default mode, was cons
 built: in low gain its capacitance, open, sits across Rdeg, and an estimate with 1 pF at 2.44 GHz
 gives the degeneration a capacitive part that M1's feedback turns into a negative input
 resistance. Every row still holds, by 3.5 dB for S11 and by over 10 dB for P1dB.
+
+Whole-circuit bench past its time limit
+---------------------------------------
+
+The first whole sign-off with the modes drawn failed ``function`` at every corner, because ngspice
+had not finished after the bench's 2 minutes. The mode logic and the gate shunt add nodes to a
+4.7 us gear transient, and the bench alone took 2 min 30 s at tt (``signoff sim`` of ``function``
+at tt on a scratch copy with a longer limit, extracted). The bench now has 4 minutes, as
+``overdrive`` has, and its figures are unchanged in kind: 19.38 dB at tt and 17.77 dB at slow_hot in
+the CI run at 0c8206b.
