@@ -11,7 +11,7 @@ CORNER ?= tt
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export MPLCONFIGDIR := $(abspath build/matplotlib)
 
-.PHONY: all venv gds extract layout-png tables pytest sim hbm crossings datasheet touchstone pending signoff test clean
+.PHONY: all venv gds extract resistance layout-png tables pytest sim hbm crossings datasheet touchstone pending signoff test clean
 
 all: test
 
@@ -33,6 +33,26 @@ gds: venv
 extract: gds
 	signoff extract signoff/core.toml lna_die
 	$(PYTHON) -m lna.fingers build/extracted/lna_die.spice --out build/extracted/lna_die.merged.spice
+
+# wiring resistance of the protection cells, from a scratch resistance extraction kept out of signoff/
+# because every configuration there is run by the sign-off
+RESISTANCE_CELLS := esd_scr rail_clamp
+comma := ,
+space := $(subst x, ,x)
+
+resistance: venv gds
+	@mkdir -p build/resistance
+	@printf '%s\n' 'kind = "analog"' 'kit = "sky130"' '[[corner]]' 'name = "tt"' 'process = "tt"' 'vdd = 1.8' 'temp = 27' \
+		'[library]' 'cells = [$(subst $(space),$(comma) ,$(patsubst %,"%",$(RESISTANCE_CELLS)))]' 'layout = "build/gds/{cell}.gds"' \
+		'schematic = "cells/{cell}.spice"' \
+		$(foreach cell,$(RESISTANCE_CELLS),'[[cell]]' 'name = "$(cell)"' 'parasitics = "rc"') > build/resistance/rc.toml
+	@signoff extract build/resistance/rc.toml $(RESISTANCE_CELLS) --to build/resistance > build/resistance/extract.log 2>&1 \
+		|| { cat build/resistance/extract.log; exit 1; }
+	@for cell in $(RESISTANCE_CELLS); do \
+		$(PYTHON) -m lna.resistance build/resistance/$$cell.spice --out build/resistance/$$cell.json \
+			> build/resistance/$$cell.log 2>&1 || { cat build/resistance/$$cell.log; exit 1; }; \
+		echo "wrote build/resistance/$$cell.json"; \
+	done
 
 # picture of the drawn core for the documents, through KLayout's Python module
 layout-png: gds

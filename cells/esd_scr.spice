@@ -16,13 +16,20 @@ xcathode vss nw sky130_fd_pr__diode_pw2nd_05v5 area=67.2 perim=336.8
 xpadjunction vss pad sky130_fd_pr__diode_pw2nd_11v0 area=49 perim=28
 
 * trigger string
-* Three junctions keep the trigger near 4 forward drops, above a 1.8 V swing. Each is 80 um by 12 um in its own
-* well, eight times the first string's 120 um2, because until the SCR latches the whole discharge runs through it
-* and its series resistance sets the pad's peak at a 2 ns rise (PS under 5 V at slow_cold). Its capacitance sits
-* on nw, an AC ground.
-xtrig1 nw t1 sky130_fd_pr__diode_pd2nw_05v5 area=960 perim=184
-xtrig2 t1 t2 sky130_fd_pr__diode_pd2nw_05v5 area=960 perim=184
-xtrig3 t2 vss sky130_fd_pr__diode_pd2nw_05v5 area=960 perim=184
+* Three junctions keep the trigger near 4 forward drops, above a 1.8 V swing. Each is 960 um2 in its own well,
+* eight times the first string's 120 um2, because until the SCR latches the whole discharge runs through it
+* and its series resistance sets the pad's peak at a 2 ns rise (PS under 5 V at slow_cold). Each is drawn as
+* three fingers of 80 um by 4 um with n-taps on both long sides, since one 12 um wide junction tapped on one
+* edge put about 80 ohm of well in series. Its capacitance sits on nw, an AC ground.
+xtrig1_1 nw t1 sky130_fd_pr__diode_pd2nw_05v5 area=320 perim=168
+xtrig1_2 nw t1 sky130_fd_pr__diode_pd2nw_05v5 area=320 perim=168
+xtrig1_3 nw t1 sky130_fd_pr__diode_pd2nw_05v5 area=320 perim=168
+xtrig2_1 t1 t2 sky130_fd_pr__diode_pd2nw_05v5 area=320 perim=168
+xtrig2_2 t1 t2 sky130_fd_pr__diode_pd2nw_05v5 area=320 perim=168
+xtrig2_3 t1 t2 sky130_fd_pr__diode_pd2nw_05v5 area=320 perim=168
+xtrig3_1 t2 vss sky130_fd_pr__diode_pd2nw_05v5 area=320 perim=168
+xtrig3_2 t2 vss sky130_fd_pr__diode_pd2nw_05v5 area=320 perim=168
+xtrig3_3 t2 vss sky130_fd_pr__diode_pd2nw_05v5 area=320 perim=168
 
 * well capacitor
 * Three 30 um squares give 5.45 pF, 12.5 times the anode junction, so the well is an AC ground at 2.44 GHz

@@ -6,25 +6,47 @@ ANODE = 3.2
 CATHODE = 0.4
 NTAP = 0.5
 PTAP = 1.0
-TRIGGER = (80.0, 12.0)
+# each trigger junction as fingers of 80 um by 4 um, tapped on both long sides
+TRIGGER = (80.0, 4.0)
+TRIGGER_FINGERS = 3
+TRIGGER_STRAP = 3.0
 PLATE = 30.0
 SCR_RAIL = 4.0
 SCR_PAD = 8.0
 # anode to n-tap, held well above the 0.27 um rule to keep pad-to-nw coupling down
 SCR_GAP = 0.6
+# nw strap from the spine to the trigger string, height of its run over the SCR's right side
+NW_STRAP = 3.0
 SCR_INSET = 0.4
-# pad junction to vss (pw2nd_11v0), width by height, and its ring of substrate taps
+# pad junction to vss (pw2nd_11v0), width by height, and the widths of its substrate ring's top and bottom
+# sides and of its left side, which the cell's edge limits
 PAD_JUNCTION = (7.0, 7.0)
-JUNCTION_TAP = 0.5
+JUNCTION_TAP = 1.5
+JUNCTION_SIDE = 0.85
 
 
-def well_finger(cell, x0, y0, length, width):
-    """P+ diode in its own n-well with an n-tap on the side away from y0 (pd2nw); returns the parts."""
-    anode = diode(cell, x0, y0, length, width, kind="p")
-    tap_y = y0 + width + 0.3
-    tap(cell, x0, tap_y, x0 + length, tap_y + NTAP, kind="n")
-    well = box(cell, "nwell", x0 - 0.2, y0 - 0.2, x0 + length + 0.2, tap_y + NTAP + 0.2)
-    return {"anode": anode, "tap": (x0, tap_y, x0 + length, tap_y + NTAP), "well": well}
+def trigger_stage(cell, x0, y0, length, width, fingers):
+    """P+ fingers in one n-well, each between two n-taps (pd2nw); returns the parts."""
+    anodes, taps = [], []
+    y = y0
+    for k in range(fingers + 1):
+        tap(cell, x0, y, x0 + length, y + NTAP, kind="n")
+        taps.append((x0, y, x0 + length, y + NTAP))
+        y += NTAP + 0.3
+        if k < fingers:
+            anodes.append(diode(cell, x0, y, length, width, kind="p"))
+            y += width + 0.3
+    well = box(cell, "nwell", x0 - 0.2, y0 - 0.2, x0 + length + 0.2, taps[-1][3] + 0.2)
+    return {"anodes": anodes, "taps": taps, "well": well}
+
+
+def strap(cell, x0, x1, rows, y1=None):
+    """Vertical met2 strap over x0 to x1, with vias onto each met1 row beneath it."""
+    low = min(row[1] for row in rows)
+    high = max(row[3] for row in rows) if y1 is None else y1
+    box(cell, "met2", x0, low, x1, high)
+    for row in rows:
+        cuts(cell, "via", x0, row[1], x1, row[3], margin=0.085)
 
 
 def scr_anode(cell, x0, y0, length, width):
@@ -105,7 +127,13 @@ def draw_esd_scr(lib):
         tap(cell, *side, kind="p")
     box(cell, "tap", ring_x0 - PTAP, ring_y0, ring_x0, ring_y1)
     box(cell, "psdm", ring_x0 - PTAP - 0.125, ring_y0, ring_x0 + 0.125, ring_y1)
+    junction_w, junction_h = PAD_JUNCTION
+    margin = HVI_ENCLOSURE + HVI_SPACE
+    jy0 = (anodes[1][3] + anodes[2][1]) / 2 - junction_h / 2
+    jy1 = jy0 + junction_h
+    outer_y0, outer_y1 = jy0 - margin - JUNCTION_TAP, jy1 + margin + JUNCTION_TAP
     edges = [ring_y0] + [y for a in anodes for y in (a[1] - 0.4, a[3] + 0.4)] + [ring_y1]
+    edges[4], edges[5] = outer_y0, outer_y1
     for low, high in zip(edges[::2], edges[1::2]):
         tap(cell, ring_x0 - PTAP, low, ring_x0, high, kind="p")
     for low, high in ptaps:
@@ -115,20 +143,17 @@ def draw_esd_scr(lib):
         box(cell, "met1", emitter[0], emitter[1], emitter[2], emitter[3] + 0.3)
 
     # place the pad junction under the pad pin, between the second and third anodes
-    # Its ring stays on li under the pad and closes on the SCR's left tap column, so that little vss metal
-    # faces the pad.
-    junction_w, junction_h = PAD_JUNCTION
-    margin = HVI_ENCLOSURE + HVI_SPACE
+    # Its ring is on met1 and closes on the SCR's left tap column, which is tapped and strapped from the
+    # ring's top side to its bottom side, so both ends of the ring reach the vss rows between the pad bars.
+    # A ring on li alone put about 200 ohm in series with the junction.
     jx1 = ring_x0 - PTAP - margin
     jx0 = jx1 - junction_w
-    jy0 = (anodes[1][3] + anodes[2][1]) / 2 - junction_h / 2
-    jy1 = jy0 + junction_h
     junction = diode(cell, jx0, jy0, junction_w, junction_h, kind="n", thick=True)
     via_stack(cell, *junction, "met1", "met3")
-    outer = (jx0 - margin - JUNCTION_TAP, jy0 - margin - JUNCTION_TAP, ring_x0 - PTAP, jy1 + margin + JUNCTION_TAP)
+    outer = (jx0 - margin - JUNCTION_SIDE, outer_y0, ring_x0 - PTAP, outer_y1)
     for side in [(outer[0], outer[1], outer[2], jy0 - margin), (outer[0], jy1 + margin, outer[2], outer[3]),
                  (outer[0], jy0 - margin, jx0 - margin, jy1 + margin)]:
-        tap(cell, *side, kind="p", met1=False)
+        tap(cell, *side, kind="p")
 
     # take the anodes up to met3 and out to the pad pin
     for a in anodes:
@@ -152,7 +177,7 @@ def draw_esd_scr(lib):
     length, height = TRIGGER
     triggers = []
     for k in range(3):
-        triggers.append(well_finger(cell, tx, ty, length, height))
+        triggers.append(trigger_stage(cell, tx, ty, length, height, TRIGGER_FINGERS))
         well = triggers[-1]["well"]
         if k < 2:
             tap(cell, tx - 0.7, well[3] + 0.5, tx + length + 0.7, well[3] + 0.5 + PTAP, kind="p")
@@ -171,20 +196,24 @@ def draw_esd_scr(lib):
     cuts(cell, "via2", *pin, margin=0.085)
     label(cell, "nw", "met3", (pin[0] + pin[2]) / 2, top - 0.5)
 
-    # chain nw through the three triggers to vss
-    first = triggers[0]["anode"]
-    drop = plate_x - 1.6
-    box(cell, "met2", spine_x0, rail_top + 0.4, drop + 1.0, rail_top + 1.4)
-    box(cell, "met2", drop, first[1] + 0.3, drop + 1.0, rail_top + 1.4)
-    box(cell, "met2", drop, first[1] + 0.3, first[0] + 5.0, first[3] - 0.3)
-    cuts(cell, "via", first[0], first[1] + 0.3, first[0] + 5.0, first[3] - 0.3, margin=0.085)
-    for k, side in [(0, length - 5.0), (1, 0.0)]:
-        ntap, anode = triggers[k]["tap"], triggers[k + 1]["anode"]
-        box(cell, "met2", tx + side, ntap[1], tx + side + 5.0, anode[3])
-        cuts(cell, "via", tx + side, ntap[1], tx + side + 5.0, ntap[3], margin=0.085)
-        cuts(cell, "via", tx + side, anode[1], tx + side + 5.0, anode[3], margin=0.085)
-    last = triggers[2]["tap"]
-    box(cell, "met1", tx + 10.0, last[1], tx + 20.0, ring_top + PTAP)
+    # chain nw through the three triggers to vss, each stage's taps strapped at one end and the next
+    # stage's anodes at the same end
+    # The strap from the spine runs on a wide met2 beside the triggers' ring, since met3 there is the
+    # well capacitor's bottom plate.
+    left = (tx, tx + TRIGGER_STRAP)
+    right = (tx + length - TRIGGER_STRAP, tx + length)
+    drop = (ring_right + 0.3, tx - 0.3)
+    first = triggers[0]["anodes"]
+    box(cell, "met2", spine_x0, rail_top + 0.4, drop[1], rail_top + 0.4 + NW_STRAP)
+    box(cell, "met2", drop[0], first[0][1], drop[1], rail_top + 0.4 + NW_STRAP)
+    strap(cell, *left, first)
+    box(cell, "met2", drop[0], first[0][1], left[1], first[-1][3])
+    for k, side in [(0, right), (1, left)]:
+        taps, anodes = triggers[k]["taps"], triggers[k + 1]["anodes"]
+        strap(cell, *side, taps + anodes)
+    last = triggers[2]["taps"]
+    strap(cell, *right, last, y1=ring_top + PTAP)
+    box(cell, "met1", tx, last[-1][1], tx + length, ring_top + PTAP)
 
     # place the well capacitor on the vss rail and join its top plates to nw on met4
     for k in range(3):
@@ -195,6 +224,11 @@ def draw_esd_scr(lib):
             box(cell, "met3", mx - 1.0, SCR_RAIL, mx, c["bottom"][3])
     box(cell, "met4", pin[0], top - 2.0, width - 1.0, top)
     cuts(cell, "via3", pin[0], top - 2.0, pin[2], top, margin=0.09)
+
+    # tie the triggers' ring top to the capacitor's bottom plates on met3
+    ring_left, ring_far = tx - 0.7 - PTAP, tx + length + 0.7 + PTAP
+    via_stack(cell, ring_left, ring_top, ring_far, ring_top + PTAP, "met1", "met3")
+    box(cell, "met3", ring_left, c["bottom"][3], ring_far, ring_top + PTAP)
 
     box(cell, "boundary", 0, 0, width, top)
     return cell

@@ -92,16 +92,31 @@ def merge(text):
 
 
 def main(argv=None):
+    from lna import series
+
     parser = argparse.ArgumentParser(description="merge the parallel transistor fingers of an extracted netlist")
     parser.add_argument("netlist")
     parser.add_argument("--out", required=True)
+    parser.add_argument("--series", action="append", default=[], metavar="JSON:INSTANCE",
+                        help="drawn resistances of a block, put in series with its devices under that die instance")
+    parser.add_argument("--schematic", help="die schematic that names each block's pins, needed with --series")
     args = parser.parse_args(argv)
     try:
         text = Path(args.netlist).read_text()
         if ".subckt" not in text.lower() or ".ends" not in text.lower():
             raise FingerError(f"{args.netlist} holds no complete subcircuit")
         result, fingers, devices = merge(text)
-    except (OSError, FingerError) as error:
+        if args.series:
+            if not args.schematic:
+                raise FingerError("--series needs --schematic")
+            specs = []
+            for item in args.series:
+                path, colon, instance = item.rpartition(":")
+                if not colon or not path or not instance:
+                    raise FingerError(f"--series takes JSON:INSTANCE, not {item}")
+                specs.append((Path(path).read_text(), path, instance))
+            result = series.main_step(result, specs, Path(args.schematic).read_text())
+    except (OSError, FingerError, series.SeriesError) as error:
         print(f"fingers: error: {error}", file=sys.stderr)
         return 1
     if fingers == 0:
