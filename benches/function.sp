@@ -9,8 +9,8 @@ lna whole circuit from power-up
 .include benches/bench_parts.spice
 
 * timing
-* The 3 us ramp is eight times the clamp's RC at typical and six at slow_hot
-.param tramp=3u ten=3.2u tstop=4.7u f0=2.44e9
+* The 8 us ramp is eight times the clamp's RC at typical and six at slow_hot
+.param tramp=8u ten=8.2u tstop=9.7u f0=2.44e9
 * -40 dBm available from 50 ohm is 6.325 mV peak open-circuit
 .param vtone=6.325m
 .csparam tramp={tramp} tstop={tstop}

@@ -7,8 +7,12 @@ qpnp pwell nw anode scr_pnp
 qnpn nw pwell cathode scr_npn
 
 * P-well spreading resistance
-* 300 ohm lets the NPN base reach 0.7 V at about 2.3 mA of PNP collector current
-rsub pwell cathode 300
+* Taken from the drawing of esd_scr. Each of the four 42 um emitter strips is 0.4 um wide and 0.3 um from its
+* P-tap, so the P-well under the emitter's centre is 0.5 um from the tap: 4.4 kohm/sq x 0.5 um / 42 um is
+* 52.4 ohm a finger, 13.1 ohm for four. The emitter's far edge (0.7 um) would give 18.3 ohm. The lower figure
+* is kept because the NPN then needs more PNP collector current to turn on (about 53 mA for 0.7 V), which
+* delays the latch and raises the pad's peak.
+rsub pwell cathode 13.1
 
 * emitter junctions of the kit
 * Each emitter takes is and n from the kit junction that it shares, so the model adds transistor action and no

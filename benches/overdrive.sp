@@ -63,6 +63,9 @@ xregen regen_anode regen_well regen_cathode scr_regen
 * correct the kit junctions of esd_scr
 * The kit's picohm series resistance is set to 600 or 981 ohm um2 and the sidewall capacitance folded into the
 * bottom junction's, as in the function and human-body-model benches. C_scr at 0 V is unchanged.
+* The bench SCR's PNP emitter stands for the whole anode, so each kit anode finger (pd2nw, found by its size)
+* keeps its capacitance and loses its saturation currents. Otherwise the anode would conduct twice the kit's
+* current. ngspice reads a zero js back as 1e-28. With the bench SCR isolated (scr=0) the anode keeps them.
 listing e > listing.txt
 * ngspice lowercases the backquoted command, so a project path with capitals makes it fail and print
 * nothing. The count starts at 0, so that the deck then stops instead of running uncorrected.
@@ -77,9 +80,40 @@ if $junction_count eq 0
   quit 1
 end
 echo "correcting $junction_count kit junctions"
+set anode_area = 134.4
+set anode_perimeter = 90.4
+set anode_fingers = 4
+set anode_count = 0
+let regen_ohm = @ranode[resistance]
+if regen_ohm gt 1
+  set anode_fingers = 0
+end
 foreach junction $junction_indices
   set model = @$junction_models[$junction]
   set device = @$junction_devices[$junction]
+
+  * leave an SCR anode finger's DC to the bench SCR
+  set kind = `echo $model | sed 's/.*://'`
+  strcmp kind_differs "$kind" "pdiode"
+  let area_now = {$device}[area]
+  let perimeter_now = {$device}[pj]
+  if $kind_differs eq 0 & $anode_fingers gt 0
+    if abs(area_now - $anode_area) lt 0.01 & abs(perimeter_now - $anode_perimeter) lt 0.01
+      let js_now = -1
+      let jsw_now = -1
+      altermod {$model}[js] = 0
+      altermod {$model}[jsw] = 0
+      let js_now = {$model}[js]
+      let jsw_now = {$model}[jsw]
+      if js_now lt 0 | js_now gt 1e-27 | jsw_now lt 0 | jsw_now gt 1e-27
+        echo "ERROR: SCR anode finger $junction_devices[$junction] kept its saturation current"
+        quit 1
+      end
+      let anode_count = $anode_count + 1
+      set anode_count = "$&anode_count"
+    end
+  end
+
   let cj_old = -1
   let rs_now = -1
   let cjsw_now = -1
@@ -95,6 +129,11 @@ foreach junction $junction_indices
     quit 1
   end
 end
+if $anode_count ne $anode_fingers
+  echo "ERROR: found $anode_count SCR anode fingers of $anode_area um2 and $anode_perimeter um under the die, not $anode_fingers"
+  quit 1
+end
+echo "took the saturation currents of $anode_count SCR anode fingers"
 
 * whole run
 * Output is kept from 160 ns on

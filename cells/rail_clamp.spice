@@ -2,14 +2,19 @@
 .subckt rail_clamp vdd vss
 
 * trigger RC
-* Three 0.35 um by 50 um segments give 152 kohm and two 25 um MIM squares 2.53 pF, 0.385 us at tt and
-* 0.505 us at slow_hot (178 kohm, 2.84 pF). It is held this short because a supply ramp of six time
-* constants must fit the whole-circuit testbench.
+* Three 0.35 um by 50 um segments give 152 kohm and five 25 um MIM squares 6.33 pF, 0.96 us at tt and 1.26 us
+* at slow_hot (178 kohm, 7.1 pF). The clamp then holds its gate for the whole 2 kV discharge at every corner:
+* with 2.53 pF it let go at about 467 ns in a discharge to vdd with vss open, with tens of milliamps still
+* flowing, and the rails rose to the reverse diode's breakdown. A supply ramp must be slower than about six
+* time constants to leave the clamp off.
 xrc1 vdd r1 vss sky130_fd_pr__res_high_po w=0.35 l=50
 xrc2 r1 r2 vss sky130_fd_pr__res_high_po w=0.35 l=50
 xrc3 r2 sense vss sky130_fd_pr__res_high_po w=0.35 l=50
 xcrc1 sense vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xcrc2 sense vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcrc3 sense vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcrc4 sense vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcrc5 sense vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 * first inverter
 * A weak pfet against a strong nfet sets the switch point near 0.45 V, so the RC node trips it late on a slow ramp

@@ -9,6 +9,7 @@ REVERSE_STRIP = (4.2, 95.2)
 REVERSE_TAP = 1.0
 REVERSE_GAP = 0.3
 REVERSE_X = DRIVER_WIDTH + 0.6
+EXTRA_CAP_X = REVERSE_X + 2.8
 CLAMP_WIDTH = REVERSE_X + REVERSE_STRIPS * (REVERSE_STRIP[0] + 2 * REVERSE_GAP + REVERSE_TAP) + REVERSE_TAP + 0.6
 
 
@@ -122,6 +123,15 @@ def draw_rail_clamp(lib):
     box(cell, "met4", 28.0, caps[0]["top"][3] - 0.5, 52.6, caps[1]["top"][1] + 0.5)
     box(cell, "met3", 52.9, caps[0]["bottom"][1], DRIVER_WIDTH - 0.2, caps[1]["bottom"][3])
     cuts(cell, "via2", 54.0, caps[0]["bottom"][1], DRIVER_WIDTH - 0.2, caps[1]["bottom"][3], margin=0.2)
+
+    # stack three more trigger capacitors over the reverse diode, bottom plates down to the vss rail
+    extra = [mim(cell, EXTRA_CAP_X, 8.0 + k * 26.0, 25.0, 25.0) for k in range(3)]
+    box(cell, "met3", EXTRA_CAP_X - 0.2, CLAMP_RAIL, EXTRA_CAP_X + 25.2, extra[-1]["bottom"][3])
+    for lower, upper in zip(extra, extra[1:]):
+        box(cell, "met4", EXTRA_CAP_X + 0.2, lower["top"][3] - 0.5, EXTRA_CAP_X + 24.8, upper["top"][1] + 0.5)
+
+    # join their top plates to the first two across the riser on met4
+    box(cell, "met4", caps[1]["top"][2] - 1.0, 70.0, extra[-1]["top"][0] + 1.0, 80.0)
 
     # route sense on met4 to the plates and the first inverter
     box(cell, "met4", sense_head[0] - 0.25, sense_head[1], 28.5, sense_head[3])
