@@ -10,9 +10,9 @@ lna overdrive and recovery
 * probe and burst
 * The probe starts at 170 ns, after the gate bias has settled through Rbias (about 165 ns). The burst starts
 * 80 ns later at a zero crossing and lasts exactly 490 cycles of 2.45 GHz, so it ends at one too. -40 dBm
-* available from 50 ohm is 6.325 mV peak open-circuit.
+* available from 50 ohm is 6.325 mV peak open-circuit. The burst runs at the absolute-maximum RF input, +1 dBm.
 .param f0=2.44e9 fburst=2.45e9 t0=170n tburst=250n lburst=200n tstop=2.5u
-.param pprobe=-40 pburst=10
+.param pprobe=-40 pburst=1
 .param burst_dbm={pburst}
 .param aprobe={sqrt(8*50*1e-3*pow(10, pprobe/10))}
 .param aburst={sqrt(8*50*1e-3*pow(10, burst_dbm/10))}
@@ -57,6 +57,7 @@ rcathode 0 regen_cathode {rregen}
 xregen regen_anode regen_well regen_cathode scr_regen
 
 .save v(vdd) v(vsrc) v(xmix.gp) v(nw) v(rfin) v(xdut.g) v(xdut.s) v(xdut.xdie.xcore_x) v(xdut.xdie.xcore_sm) v(iref) i(vsense)
+.save v(xdut.xdie.xcore_gs2) v(xdut.xdie.lg)
 .save @q.xregen.qnpn[ic] @q.xregen.qpnp[ie]
 
 .control
@@ -195,6 +196,25 @@ end
 let m1_vgs_peak_v = max(m1_vgs_max_v, -m1_vgs_min_v)
 let m1_vds_peak_v = max(m1_vds_max_v, -m1_vds_min_v)
 
+* gate-drain of M1 and drain-gate of the low-gain shunt switch
+* The switch's drain is gs2 between the shunt resistor and the switch, named xcore_gs2 in the extracted die.
+let m1_vgd = v(xdut.g) - v(xdut.xdie.xcore_x)
+let shunt_vdg = v(xdut.xdie.xcore_gs2) - v(xdut.xdie.lg)
+let m1_vgd_max_v = -1e9
+let m1_vgd_min_v = 1e9
+let shunt_vdg_max_v = -1e9
+let shunt_vdg_min_v = 1e9
+meas tran m1_vgd_max_v max m1_vgd from=160n to=$&tstop
+meas tran m1_vgd_min_v min m1_vgd from=160n to=$&tstop
+meas tran shunt_vdg_max_v max shunt_vdg from=160n to=$&tstop
+meas tran shunt_vdg_min_v min shunt_vdg from=160n to=$&tstop
+if m1_vgd_max_v lt -1e8 | shunt_vdg_max_v lt -1e8 | m1_vgd_min_v gt 1e8 | shunt_vdg_min_v gt 1e8
+  echo "ERROR: gate-drain measure did not complete"
+  quit 1
+end
+let m1_vgd_peak_v = max(m1_vgd_max_v, -m1_vgd_min_v)
+let shunt_vdg_peak_v = max(shunt_vdg_max_v, -shunt_vdg_min_v)
+
 echo "iref_v = $&iref_v"
 echo "iref_ua = $&iref_ua"
 echo "scr_peak_ma = $&scr_peak_ma"
@@ -205,6 +225,12 @@ echo "m1_vgs_peak_v = $&m1_vgs_peak_v"
 echo "m1_vds_max_v = $&m1_vds_max_v"
 echo "m1_vds_min_v = $&m1_vds_min_v"
 echo "m1_vds_peak_v = $&m1_vds_peak_v"
+echo "m1_vgd_max_v = $&m1_vgd_max_v"
+echo "m1_vgd_min_v = $&m1_vgd_min_v"
+echo "m1_vgd_peak_v = $&m1_vgd_peak_v"
+echo "shunt_vdg_max_v = $&shunt_vdg_max_v"
+echo "shunt_vdg_min_v = $&shunt_vdg_min_v"
+echo "shunt_vdg_peak_v = $&shunt_vdg_peak_v"
 echo "pad_max_v = $&pad_max_v"
 echo "pad_min_v = $&pad_min_v"
 
