@@ -29,10 +29,13 @@ gds: venv
 	$(PYTHON) layout/lna_die.py --out build/gds
 
 # extraction of the drawn core, with each transistor's parallel fingers merged into one instance
-# so that the long transients stay within their time
-extract: gds
+# so that the long transients stay within their time, and the protection's drawn wiring resistance
+# put in series with its devices, since the extraction holds capacitance only
+extract: gds resistance
 	signoff extract signoff/core.toml lna_die
-	$(PYTHON) -m lna.fingers build/extracted/lna_die.spice --out build/extracted/lna_die.merged.spice
+	$(PYTHON) -m lna.fingers build/extracted/lna_die.spice --out build/extracted/lna_die.merged.spice \
+		--schematic cells/lna_die.spice \
+		--series build/resistance/esd_scr.json:xesd --series build/resistance/rail_clamp.json:xclamp
 
 # wiring resistance of the protection cells, from a scratch resistance extraction kept out of signoff/
 # because every configuration there is run by the sign-off

@@ -37,4 +37,10 @@ xwell1 nw vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xwell2 nw vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xwell3 nw vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
+* well bleed
+* 7.4 kohm (6.4 to 8.6 kohm over the corners) gives the well a DC reference at vss, since through junctions
+* alone its operating point is ill-conditioned and settled near -0.56 V, and drains the charge that an RF
+* overdrive rectifies onto the well in about 40 ns (5.45 pF times R). It sits between nw and vss, off the pad.
+xbleed nw vss vss sky130_fd_pr__res_high_po w=0.35 l=6.5
+
 .ends esd_scr

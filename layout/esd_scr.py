@@ -1,8 +1,9 @@
 # esd_scr layout
-from devices import HVI_ENCLOSURE, HVI_SPACE, box, cuts, diode, label, mim, tap, via_stack
+from devices import HVI_ENCLOSURE, HVI_SPACE, box, cuts, diode, label, mim, res_high_po, tap, via_stack
 
 FINGER = 42.0
 ANODE = 3.2
+ANODE_FINGERS = 4
 CATHODE = 0.4
 NTAP = 0.5
 PTAP = 1.0
@@ -23,6 +24,8 @@ SCR_INSET = 0.4
 PAD_JUNCTION = (7.0, 7.0)
 JUNCTION_TAP = 1.5
 JUNCTION_SIDE = 0.85
+# nw bleed resistor to vss (res_high_po, width by body length)
+BLEED = (0.35, 6.5)
 
 
 def trigger_stage(cell, x0, y0, length, width, fingers):
@@ -100,7 +103,7 @@ def draw_esd_scr(lib):
     ring_right = ring_x1 + 2 * PTAP
     well_y = ring_y0 + 0.5
     anodes, nw_strips, ptaps, emitters = [], [], [], []
-    for k in range(4):
+    for k in range(ANODE_FINGERS):
         low_tap = well_y + 0.2
         tap(cell, x0, low_tap, x1, low_tap + NTAP, kind="n")
         anode_y = low_tap + NTAP + SCR_GAP
@@ -129,11 +132,12 @@ def draw_esd_scr(lib):
     box(cell, "psdm", ring_x0 - PTAP - 0.125, ring_y0, ring_x0 + 0.125, ring_y1)
     junction_w, junction_h = PAD_JUNCTION
     margin = HVI_ENCLOSURE + HVI_SPACE
-    jy0 = (anodes[1][3] + anodes[2][1]) / 2 - junction_h / 2
+    middle = ANODE_FINGERS // 2
+    jy0 = (anodes[middle - 1][3] + anodes[middle][1]) / 2 - junction_h / 2
     jy1 = jy0 + junction_h
     outer_y0, outer_y1 = jy0 - margin - JUNCTION_TAP, jy1 + margin + JUNCTION_TAP
     edges = [ring_y0] + [y for a in anodes for y in (a[1] - 0.4, a[3] + 0.4)] + [ring_y1]
-    edges[4], edges[5] = outer_y0, outer_y1
+    edges[2 * middle], edges[2 * middle + 1] = outer_y0, outer_y1
     for low, high in zip(edges[::2], edges[1::2]):
         tap(cell, ring_x0 - PTAP, low, ring_x0, high, kind="p")
     for low, high in ptaps:
@@ -142,7 +146,7 @@ def draw_esd_scr(lib):
     for emitter in emitters:
         box(cell, "met1", emitter[0], emitter[1], emitter[2], emitter[3] + 0.3)
 
-    # place the pad junction under the pad pin, between the second and third anodes
+    # place the pad junction under the pad pin, between the middle two anodes
     # Its ring is on met1 and closes on the SCR's left tap column, which is tapped and strapped from the
     # ring's top side to its bottom side, so both ends of the ring reach the vss rows between the pad bars.
     # A ring on li alone put about 200 ohm in series with the junction.
@@ -229,6 +233,18 @@ def draw_esd_scr(lib):
     ring_left, ring_far = tx - 0.7 - PTAP, tx + length + 0.7 + PTAP
     via_stack(cell, ring_left, ring_top, ring_far, ring_top + PTAP, "met1", "met3")
     box(cell, "met3", ring_left, c["bottom"][3], ring_far, ring_top + PTAP)
+
+    # place the nw bleed resistor beside the triggers' ring, above the last well capacitor plate
+    # Its low head joins the ring's right side on met1 and its high head climbs to the nw bus on met4,
+    # well away from the pad.
+    bleed_w, bleed_l = BLEED
+    bx = ring_far + 1.5
+    by = c["bottom"][3] + 1.0 + 2.08
+    low, high = res_high_po(cell, bx, by, bleed_w, bleed_l)
+    box(cell, "met1", ring_far - PTAP, low[1], low[2], low[3])
+    head = (high[0] - 0.6, high[1], high[2] + 0.6, high[3])
+    via_stack(cell, *head, "met1", "met4")
+    box(cell, "met4", head[0], head[1], head[2], top)
 
     box(cell, "boundary", 0, 0, width, top)
     return cell
