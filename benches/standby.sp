@@ -6,7 +6,9 @@ lna standby current
 * supplies
 * Every supply, the enable source and the mode pins start at 0 V and ramp with vdd, so the transient
 * starts from a trivial operating point. en_level is the enable source's share of vdd, 0 for standby.
-.param tramp=1u en_level=0
+* The 8 us ramp is more than six times the rail clamp's trigger RC at every corner, so the clamp stays off
+* as it does on a slow supply ramp. At 1 us it fired briefly during the ramp.
+.param tramp=8u en_level=0
 
 * one copy of the IP for each combination of the mode pins
 * Each copy has its own supplies, so that one transient gives every combination's current.
@@ -51,7 +53,37 @@ vsense_both irefsrc_both iref_both 0
 xboth vdd_both lowgain_both lowpower_both irefsrc_both iref_both standby_copy
 
 .control
-tran 10n 8u 0 20n
+
+* series resistance of the kit junctions
+* The kit writes these junctions' series resistance in picohms, which left the transient stuck on a time step
+* too small at 125 C once the trigger string was drawn as fingers. Each copy's junctions take 600 and 981 ohm um2
+* instead, as in the discharge benches; they carry no current in standby. The count starts at 0, so that the
+* deck stops when a copy's junctions are not found.
+listing e > listing.txt
+foreach copy default lowgain lowpower both
+  set junction_count = 0
+  set junction_models = ( `python3 $ROOT/lna/junctions.py listing.txt cells.spice --scope .x$copy --print models` )
+  set junction_series = ( `python3 $ROOT/lna/junctions.py listing.txt cells.spice --scope .x$copy --print series` )
+  set junction_indices = ( `python3 $ROOT/lna/junctions.py listing.txt cells.spice --scope .x$copy --print indices` )
+  set junction_count = `python3 $ROOT/lna/junctions.py listing.txt cells.spice --scope .x$copy --print count`
+  if $junction_count eq 0
+    echo "ERROR: no kit junction was found under copy $copy"
+    quit 1
+  end
+  foreach junction $junction_indices
+    set model = @$junction_models[$junction]
+    let rs_now = -1
+    altermod {$model}[rs] = $junction_series[$junction]
+    let rs_now = {$model}[rs]
+    if rs_now ne $junction_series[$junction]
+      echo "ERROR: kit junction $junction of copy $copy was not corrected"
+      quit 1
+    end
+  end
+  echo "set the series resistance of $junction_count kit junctions of copy $copy"
+end
+
+tran 10n 15u 0 20n
 
 let idd_ua = -1
 let vdd_v = -1
@@ -66,15 +98,15 @@ foreach copy default lowgain lowpower both
   let pins_early = 10
   let iref_v = -1
   let vdd_v = -1
-  meas tran idd_late avg i(vdd_$copy) from=7u to=8u
-  meas tran iref_late avg i(vsense_$copy) from=7u to=8u
+  meas tran idd_late avg i(vdd_$copy) from=14u to=15u
+  meas tran iref_late avg i(vsense_$copy) from=14u to=15u
   let pin_current = i(vlowgain_$copy) + i(vlowpower_$copy)
-  meas tran pins_late avg pin_current from=7u to=8u
-  meas tran idd_early avg i(vdd_$copy) from=6u to=7u
-  meas tran iref_early avg i(vsense_$copy) from=6u to=7u
-  meas tran pins_early avg pin_current from=6u to=7u
-  meas tran iref_v avg v(iref_$copy) from=7u to=8u
-  meas tran vdd_v avg v(vdd_$copy) from=7u to=8u
+  meas tran pins_late avg pin_current from=14u to=15u
+  meas tran idd_early avg i(vdd_$copy) from=13u to=14u
+  meas tran iref_early avg i(vsense_$copy) from=13u to=14u
+  meas tran pins_early avg pin_current from=13u to=14u
+  meas tran iref_v avg v(iref_$copy) from=14u to=15u
+  meas tran vdd_v avg v(vdd_$copy) from=14u to=15u
 
   * fail on a measure that did not complete
   if idd_late gt 0 | iref_late lt 0 | pins_late gt 1 | idd_early gt 0 | iref_early lt 0 | pins_early gt 1 | iref_v lt 0 | vdd_v lt 0

@@ -1510,3 +1510,280 @@ had not finished after the bench's 2 minutes. The mode logic and the gate shunt 
 at tt on a scratch copy with a longer limit, extracted). The bench now has 4 minutes, as
 ``overdrive`` has, and its figures are unchanged in kind: 19.38 dB at tt and 17.77 dB at slow_hot in
 the CI run at 0c8206b.
+
+Bench SCR on the kit anode
+--------------------------
+
+The bench SCR's PNP emitter sat on the pad beside the kit's four anode fingers, so in ``hbm`` and
+``overdrive`` the anode conducted twice the kit's current, and its ``rsub`` of 300 ohm let the NPN
+turn on at about 2.3 mA of PNP collector current. The junction correction of the discharge,
+overdrive and pulse benches now finds the anode fingers by model and size (134.4 um2 and 90.4 um,
+four of them), sets their ``js`` and ``jsw`` to zero and keeps their capacitance, and the bench
+stops when it finds another count. ``rsub`` is 13.1 ohm: each of the four 42 um emitter strips is
+0.4 um wide and 0.3 um from its P-tap, so the P-well under its centre is 0.5 um long, and
+4.4 kohm/sq times 0.5 um over 42 um is 52.4 ohm a finger. The far edge of the emitter would give
+18.3 ohm. The lower figure is kept, because the NPN then needs about 53 mA of PNP collector current
+to turn on, which delays the latch and raises the pad's peak.
+
+Both changes raised the positive peaks, on the capacitance-only extraction with the 150 ns window
+(``signoff sim`` of ``hbm`` before and after, pad / gate in V):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, mode
+     - 2 ns rise, before
+     - 2 ns rise, after
+     - 10 ns rise, before
+     - 10 ns rise, after
+   * - tt, PS
+     - 4.58 / 4.45
+     - 4.95 / 4.66
+     - 2.22 / 2.02
+     - 2.23 / 2.02
+   * - tt, PD
+     - 5.78 / 4.41
+     - 6.13 / 4.64
+     - 3.11 / 1.98
+     - 3.13 / 1.99
+   * - slow_cold, PS
+     - 4.83 / 4.88
+     - 5.19 / 5.07
+     - 2.10 / 1.93
+     - 2.19 / 2.01
+   * - slow_cold, PD
+     - 6.08 / 4.84
+     - 6.42 / 5.04
+     - 3.06 / 1.88
+     - 3.17 / 1.98
+
+With the anode's saturation currents zeroed and ``rsub`` left at 300 ohm, PS and PD at tt and the
+2 ns rise read 4.72 and 5.85 V, so about a third of the rise comes from the anode and the rest from
+``rsub``. With a +1 dBm burst at tt, ``overdrive``'s NPN carried 2.2e-7 mA instead of 3.5e-6 mA.
+
+Discharge window and the clamp's hold
+-------------------------------------
+
+The discharge runs ended at 150 ns, one time constant of the 100 pF and 1.5 kohm source, with
+0.49 A still flowing. Run to 600 ns, ND's pad jumped to -11.6 V at about 467 ns at tt, with the
+rail at 11.6 V and M1's gate-drain at 8.1 V, and stayed there: the rail clamp's 0.385 us trigger RC
+let the clamp's gate go with about 59 mA still flowing, and the rails rose to the reverse diode's
+breakdown. The RC had been held short so that the whole-circuit bench's supply ramp of six time
+constants fitted its run.
+
+The clamp now holds for the whole discharge by a longer RC, not by a latch. A latch in this chain
+would start with the sense node low at power-up, which is the state that turns the clamp on, so it
+could hold the supply shorted after a fast ramp. Three more 25 um MIM squares, drawn over the
+reverse diode with their bottom plates on the ``vss`` rail, give 6.33 pF and 0.96 us at tt
+(1.26 us at slow_hot). The clamp's gate then falls gradually once the rail is under about 0.8 V.
+Runs to 2 us at tt and fast_cold gave the same peaks as runs to 600 ns. The whole-circuit bench
+ramps the supply over 8 us, 8.3 time constants at tt and 6.3 at slow_hot, and took 69 s at tt; its
+gain and wake-up time moved by under 0.01 dB and 2 ns. Standby at fast_cold stayed at 11.35 uA.
+
+``hbm`` now runs to 600 ns with steps of at most 50 ps, saves only the nodes that it measures, and
+prints the rail (``vdd`` against ``vss``) and M1's gate-drain peak of every mode, in about 30 s a
+corner. The source's peak current must lie within 1.20 to 1.47 A, the window at 2 kV
+of the waveform specification table of ANSI/ESDA/JEDEC JS-001 (Human Body Model, component level).
+
+Drawn resistance of the protection
+----------------------------------
+
+The rows simulate a capacitance-only extraction, so the resistance of the drawn discharge paths
+was in no bench, and LVS passes a tap or a ring on bare diffusion or li whatever its resistance.
+``make resistance`` now runs Magic's resistance extraction of ``esd_scr`` and ``rail_clamp`` on a
+scratch configuration under ``build/resistance/``, and ``lna/resistance.py`` reduces each net's
+resistor network, by a Laplacian solve, to the resistance from every device terminal to the port
+that it serves. A group of identical devices in parallel is reduced with its terminals joined.
+On an inner net (the trigger string's ``t1`` and ``t2``) each terminal takes half of the
+resistance to the net's other terminals. ``make extract`` writes each group's figures into the
+merged netlist as plain resistors in series with every device of the two blocks
+(``lna/series.py``), so every row, the noise rows too, sees the drawing's resistance.
+
+Resistance as drawn and after the mend, in ohms, each device group with its terminals joined, in
+the order of its nets (``make resistance``, tt). On an inner net a figure is half the resistance
+between the two stages, so the string's series resistance is the sum of its figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Nets
+     - As drawn
+     - Mended
+   * - pad junction, ``pw2nd_11v0`` 7 um by 7 um
+     - ``vss``, pad
+     - 205.4, 0.51
+     - 51.2, 0.51
+   * - anode, four ``pd2nw`` fingers
+     - pad, ``nw``
+     - 0.35, 8.96
+     - 0.35, 9.13
+   * - trigger string, three stages
+     - ``nw`` to ``vss``
+     - 258.4 in series
+     - 25.0 in series
+   * - cathode strips, four ``pw2nd_05v5``
+     - ``vss``, ``nw``
+     - 50.5, 2.44
+     - 46.8, 2.61
+   * - well capacitors, three MIMs
+     - ``nw``, ``vss``
+     - 0.32, 0.002
+     - 0.33, 0.002
+   * - rail clamp, 96 nfet fingers
+     - ``vdd``, gate, ``vss``, body
+     - 1.29, 28.5, 0.30, 6.18
+     - unchanged
+   * - reverse diode, five strips
+     - ``vss``, ``vdd``
+     - 15.1, 0.47
+     - unchanged
+
+The pad junction's P+ ring was on li and met the SCR's tap column where the column was bare
+diffusion, so its return ran through unsilicided P+. The ring is now on met1, 1.5 um on its top
+and bottom sides, and the tap column is contacted over the ring's height, so both ends meet ``vss``
+metal between the pad bars. Almost all of the 51 ohm that remains is the substrate under the
+square junction (rings of 0.5 to 2 um gave 73.9 to 50.3 ohm). Each trigger junction was one
+80 um by 12 um diode tapped along one edge, so the current crossed up to 12 um of N-well. Each
+stage is now three fingers of 80 um by 4 um with N-taps on both long sides, chained by 3 um met2,
+and the ``nw`` strap to the string is 3.7 um wide instead of 1 um. The reverse diode's 15 ohm is
+the P-substrate between its N+ strips and their tap columns.
+
+Discharge peaks at the 2 ns rise, pad / gate in V, with the drawing's resistance in the netlist and
+the bench SCR of "Bench SCR on the kit anode" (``signoff sim`` of ``hbm`` at tt, extracted). The
+landed drawing was rebuilt from 1e8e5dc in a scratch worktree for the first column.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - As drawn
+     - Mended
+   * - PS
+     - 10.01 / 9.10
+     - 7.25 / 6.51
+   * - NS
+     - 8.49 / 7.36
+     - 7.94 / 6.84
+   * - PD
+     - 13.19 / 9.11
+     - 10.34 / 6.43
+   * - ND
+     - 10.37 / 7.38
+     - 9.87 / 6.78
+
+Every mode is still far above 5 V at the 2 ns rise. The CI run's figures at every corner are in the
+datasheet.
+
+Well operating point
+--------------------
+
+With the drawn resistors in the netlist, the unpowered ``esd_ac`` bench read 722 fF at tt and
+700 fF at slow_hot instead of 513 fF and 596 fF, and the noise figure at slow_hot rose from 3.87 to
+3.97 dB. The operating point had put ``nw`` at -0.564 V with every other node at 0 V. The well
+reaches the rest of the circuit through junctions only, and the kit writes their series resistance
+in picohms, so its DC solution is ill-conditioned, and the added series nodes moved ngspice to a
+false solution. A ``.nodeset`` of 0 V, or 10 kohm to ``vss`` added by hand, restored 513.6 fF;
+100 kohm and 1 Mohm did not. ``esd_scr`` now has a ``res_high_po`` bleed of 7.4 kohm (6.4 to
+8.6 kohm over the corners) from ``nw`` to ``vss``, drawn beside the trigger ring away from the pad.
+With it the operating point puts ``nw`` at 0 V, and ``esd_ac`` and ``noise`` give the same figures
+as with the nodeset. It also drains the charge that an RF overdrive rectifies onto the well in
+about 40 ns.
+
+Noise cost of the anode's well side
+-----------------------------------
+
+With the operating point right, the drawn resistance raises the noise figure at slow_hot from 3.760
+to 3.872 dB in the default mode and from 4.454 to 4.557 dB in low power, past the 4.5 dB row
+(``noise`` at slow_hot, extracted). One group at a time, the anode's well side (9.1 ohm as a group,
+in series with the anode's 0.43 pF) costs 0.099 dB, the pad junction 0.019 dB, the cathode strips
+0.018 dB and the trigger string nothing, while the rail clamp's resistance returns 0.017 dB.
+Magic places each anode's well terminal at the middle of its finger, so each finger carries about
+27 ohm from there through 950 ohm/sq of N-well to the taps on both sides, and the taps are already
+on both sides with dense contacts. The group's resistance falls about in proportion to the anode's
+edge, and each micron of edge adds about 0.22 fF to the pad (0.0988 fF/um of sidewall and about
+0.12 fF/um of coupling to the N-taps), against 4 fF left under the 600 fF pad row at slow_hot.
+Three redraws were tried, each with the anode's 537.6 um2 kept (``make extract``, then ``pad_cap``
+and ``noise`` at slow_hot, extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Anode, pad junction
+     - Anode well side
+     - Pad at slow_hot
+     - NF at slow_hot, default / low power
+   * - four fingers of 3.2 um, 7 by 7 um (as landed)
+     - 9.13 ohm
+     - 593.6 fF
+     - 3.872 / 4.557 dB
+   * - eight fingers of 1.6 um, 7 by 3.2 um
+     - 4.06 ohm
+     - 645.5 fF, past the row
+     - 3.828 / 4.519 dB, Lsh 11 % off
+   * - five fingers of 2.56 um, 7 by 3.2 um
+     - 6.74 ohm
+     - 584.7 fF
+     - 3.869 / 4.559 dB, NS and ND 0.3 V higher
+
+Scratch extractions of seven more shapes (longer fingers, a 0.3 um tap gap, wider taps) gave
+6.4 to 8.9 ohm at pad capacitances that were either past the row or no better. With the anode's
+well-side resistors scaled to zero by hand in the five-finger run, the default noise figure at
+slow_hot was still 3.775 dB, so the anode alone cannot meet the 3.8 dB budget with margin. The
+landed shape is kept, and ``lowpower_nf`` stands in ``signoff/pending`` with its best figure,
+4.557 dB. The levers left are less anode capacitance, which needs the discharge peaks rechecked,
+and the low-power mode's own margin (its mirror spread and the low-gain switch in M1's source).
+
+RF input rating
+---------------
+
+The absolute-maximum RF input had been read at tt alone, at +2 dBm with 40 mV of margin. No
+document of the kit on this machine states an oxide or damage limit for nfet_01v8. Its
+documentation gives only the range over which its models are valid (SkyWater SKY130 PDK, Device
+Details, 1.8V NMOS FET, "Operating Voltages where SPICE models are valid"), 0 to 1.95 V for
+V_DS and V_GS, and that range is used here as a conservative limit on M1's gate-source and
+gate-drain voltages and on the low-gain shunt switch's drain-gate voltage. ``overdrive`` was run at
+every corner with the burst at 0, +1, +2 and +3 dBm, with and without the bench SCR on ``nw``
+(``signoff sim`` with ``--at pburst=0,1,2,3 --at scr=0,1``, on the capacitance-only extraction
+before the drawn resistance). The two SCR cases agreed within 5 mV, and slow_cold set the limit
+through M1's gate-source peak:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Burst
+     - 0 dBm
+     - +1 dBm
+     - +2 dBm
+     - +3 dBm
+   * - M1's gate-source peak at slow_cold
+     - 1.725 V
+     - 1.844 V
+     - 1.976 V
+     - 2.126 V
+
+So +2 dBm fails at slow_cold, and the rating is +1 dBm. The recovery and SCR rows now run their
+burst at that rating rather than at +10 dBm, and three rows hold the three peaks under 1.95 V at
+every corner. A gate limiter that would have let the rating rise to +10 dBm was not tried, because
+the noise figure at slow_hot already leaves no room in its budget. At +1 dBm the gain is back
+within the first 20-cycle window, so the recovery row now checks little. In low gain the closed
+shunt switch holds its gate at ``vdd`` with its drain near ``vss``, so at 1.98 V its drain-gate
+is past 1.95 V with no RF at all, as every switch with its gate at the top of the supply range is.
+The rows run in the default mode, where the switch is open.
+
+Pulse rating of the pad
+-----------------------
+
+No document on this machine holds the waveform table of ANSI/ESDA/JEDEC JS-002 for the small
+verification module, so no charged-device network could be fitted. The ``cdm`` bench rates the pad
+instead by the current of a 50 ohm line pulse between ``rfin`` and ``vss`` into the unpowered IP,
+100 ps from 10 to 90 %, 1 ns wide at half amplitude, with the level given as the current that the
+line drives into a short. It sweeps 14 levels from 20 mA to 8 A, evenly spaced in log, for each
+polarity, and bisects six times between the last level that passes and the first that fails. A
+level passes when the pad's peak against ``vss`` and M1's gate-source peak both stay within 5 V.
+
+At every corner and in both polarities M1's gate crosses 5 V first, near 0.2 to 0.3 A, while the
+pad is still near 4 to 4.5 V. At a 100 ps edge the coils are open, the pad's junctions take the whole
+current, and the gate rings through Lg, Cblk and Ct above the pad. The rating is therefore set at
+the gate, about eight times under the 2 A target, and the pad path's resistance matters only above
+it. A secondary clamp at M1's gate, or damping of the gate's ring, would be the next step.

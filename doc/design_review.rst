@@ -363,3 +363,75 @@ the modes and are not built yet.
        the transistors' IIP3. The charged-device rows are pending, because the standard's waveform
        table for the small verification module is not on this machine.
      - ``cdm_*`` and ``iip3_transistor`` rows
+
+Protection as drawn
+-------------------
+
+Findings 39 to 44 came from reading the landed protection and its benches against the CI run's
+waveforms and logs, from one resistance extraction of ``esd_scr`` on a scratch copy, and from a review
+of the plan for the charged-device rating.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 39
+     - A pulse-current sweep from 0.5 A starts above its own criterion. With the pad junction's
+       resistance and the coils open at 100 ps, the negative polarity crosses 5 V near 0.1 A, and
+       the gate can ring past the pad through Lg, Cblk and Ct.
+     - serious
+     - The ``cdm`` bench sweeps a 50 ohm line pulse on 14 levels from 20 mA to 8 A and bisects to
+       the crossing six times. A lowest level that fails or a highest that passes prints its peaks
+       and marks the figure as a bound.
+     - ``cdm_*`` stretch rows; ``tests/test_cdm.py``
+   * - 40
+     - The pad junction's P+ ring was on li and met the SCR's left tap column where that column was
+       bare diffusion, so about 205 ohm sat between the ``vss`` label and the junction, where the
+       benches assumed 20 ohm.
+     - serious
+     - The ring is on met1 and the tap column is contacted over the ring's height, so both ends meet
+       ``vss`` metal. The drawn resistance of every protection device is measured by ``make
+       resistance`` and written into the extracted netlist that every row simulates.
+     - ``make resistance``; ``tests/test_resistance.py`` and ``tests/test_series.py``; every row
+   * - 41
+     - Each trigger junction was tapped along one edge (about 258 ohm for the string), each anode
+       finger's well side was about 32 ohm from the well capacitor, and the ``nw`` strap was a 1 um
+       met2. With these in a scratch netlist the 2 ns pad peaks rose to 8.5 to 10.1 V and the
+       low-power noise figure passed its row.
+     - serious
+     - Each trigger junction is three 80 um by 4 um fingers tapped on both sides (25 ohm for the
+       string), and the strap is 3.7 um wide. The anode's well side is in the design notes.
+     - ``noise``, ``lowpower_nf`` and ``nf_penalty`` rows on the netlist with the drawn resistance;
+       ``hbm`` rows
+   * - 42
+     - The bench SCR's PNP emitter sat on the pad in parallel with the kit anode, so the anode
+       conducted twice the kit's current, and its 300 ohm ``rsub`` let the NPN turn on early.
+     - serious
+     - The junction correction zeroes the kit anode fingers' saturation currents, found by size and
+       counted, and keeps their capacitance. ``rsub`` is 13.1 ohm from the drawn emitter-to-tap
+       spacing and the kit's P-well sheet resistance.
+     - ``hbm``, ``overdrive`` and ``cdm`` benches, which stop on a wrong count
+   * - 43
+     - The discharge runs ended at 150 ns with 0.49 A flowing. Run to 600 ns, ND's pad jumped to
+       -11.6 V at about 467 ns once the rail clamp's 0.385 us RC let its gate go. The source's window
+       (1.1 to 1.5 A) was wider than JS-001's.
+     - serious
+     - ``hbm`` runs to 600 ns and prints the rail and M1's gate-drain peaks. The clamp's RC is
+       0.96 us (five MIM squares), with an 8 us supply ramp in ``function``. The window is JS-001's
+       1.20 to 1.47 A.
+     - ``hbm`` rows with ``hbm_pd_rail``, ``hbm_nd_rail``, ``hbm_pd_gate_drain`` and
+       ``hbm_nd_gate_drain``; ``function`` and ``standby`` rows
+   * - 44
+     - The RF rating read the kit's model range as a damage limit, was measured once at tt with
+       40 mV of margin, and the recovery row ran 8 dB above it.
+     - serious
+     - The rating rests on the kit's range of valid model voltages (1.95 V), named as such and used
+       as a conservative limit for M1's gate-source and gate-drain and the shunt switch's drain-gate.
+       A sweep at every corner gave +1 dBm. The burst rows run at that rating.
+     - ``overdrive_m1_gate_source``, ``overdrive_m1_gate_drain``, ``overdrive_shunt_drain_gate``,
+       ``overdrive_recovery`` and ``overdrive_scr`` rows at every corner

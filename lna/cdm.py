@@ -230,11 +230,24 @@ class Search:
 
     def rate(self):
         """For each polarity: the rated point, the bound flag (0, 'low' or 'high') and all points."""
+        # climb the grid until each polarity fails
+        # Levels far above the crossing are not run, because they judge nothing and the 8 A pulse can stop
+        # ngspice with a time step too small.
         levels = grid()
-        measured = self.simulate([(name, level) for name in POLARITIES for level in levels])
-        points = {name: [measured[(name, float(f"{level:.6g}"))] for level in levels] for name in POLARITIES}
+        points = {name: [] for name in POLARITIES}
+        climbing = list(POLARITIES)
+        for level in levels:
+            if not climbing:
+                break
+            measured = self.simulate([(name, level) for name in climbing])
+            for name in list(climbing):
+                point = measured[(name, float(f"{level:.6g}"))]
+                points[name].append(point)
+                if not passes(point[1], point[2]):
+                    climbing.remove(name)
         for name in POLARITIES:
-            print(f"cdm {name}: grid of {len(levels)} levels from {levels[0]:.3g} to {levels[-1]:.3g} A", flush=True)
+            print(f"cdm {name}: {len(points[name])} grid levels from {levels[0]:.3g} A, "
+                  f"the grid running to {levels[-1]:.3g} A", flush=True)
 
         for step in range(BISECTIONS):
             runs = []

@@ -35,7 +35,7 @@ Every cell is a hand-written SPICE subcircuit in `cells/`, using the PDK's devic
 | `lna_core` | M1 input and M2 cascode (45 fingers of 5.3 um by 0.15 um each), the two reference pairs of one M1 finger under one M2 finger, and the low-gain degeneration and gate shunt with their switches |
 | `lna_bias` | reference entry through a low-Vt pfet enable switch, switched `vcas` divider, enable inverter, bias pull-down, RF bypass |
 | `esd_scr` | SCR as kit junction diodes, three `diode_pd2nw_05v5` trigger diodes of 960 um2, an 11 V N+ junction from `vss` to the pad, MIM well capacitor |
-| `rail_clamp` | `res_high_po` and MIM trigger RC, three inverters, 2.4 mm nfet_01v8 clamp, 2000 um2 reverse diode from `vss` to `vdd` |
+| `rail_clamp` | `res_high_po` and MIM trigger RC of 0.96 us, three inverters, 2.4 mm nfet_01v8 clamp, 2000 um2 reverse diode from `vss` to `vdd` |
 | `lna_passives` | MIM DC block, 18 kohm gate-bias resistor, MIM gate-source capacitor, MIM tank capacitor, de-Q resistor |
 | `coil` | lumped coil with a Q of 10 at 2.44 GHz and the DC resistance of a real winding |
 | `lna_die` | the assembled core |
@@ -79,8 +79,13 @@ Python module named by `PYTHON_EXE`).
 
 Magic extracts the core, and netgen matches it to `cells/lna_die.spice`. `make extract` then
 merges each transistor's parallel fingers into one instance with `nf` (`lna/fingers.py`),
-which keeps every extracted capacitor and lets the long transients finish in time. Every row
-of `signoff/lna.toml` simulates that netlist. `signoff/core.toml` checks `lna_die` and its
+which keeps every extracted capacitor and lets the long transients finish in time. The extraction
+holds capacitance only, so `make extract` also runs `make resistance`, Magic's resistance
+extraction of `esd_scr` and `rail_clamp` on a scratch configuration, reduces each block's
+network to the resistance from every device terminal to the port it serves (`lna/resistance.py`,
+a Laplacian solve), and writes those resistances into the merged netlist as plain resistors in
+series with each device of the two blocks (`lna/series.py`). Every row of `signoff/lna.toml`
+simulates that netlist. `signoff/core.toml` checks `lna_die` and its
 blocks alone, with zero DRC errors in both decks, an LVS match and one row, the pad
 capacitance of the unpowered core. The kit's nfet has no gate resistance model and the extraction
 holds capacitance only, so `lna_top` and `lna_top_noesd` carry M1's gate resistance as an
@@ -118,6 +123,7 @@ Targets outside `make test`:
     make touchstone   # build/touchstone/lna_CORNER.s2p at the four corners
     make layout-png   # doc/lna_die_layout.png, through KLayout's Python module
     make hbm          # the discharge bench at every corner
+    make resistance   # the drawn wiring resistance of esd_scr and rail_clamp, into build/resistance/
 
 `make test` creates a Python environment in `.venv` with the packages of `requirements.txt`.
 `.ci/run` installs the system packages and then calls `make test`.
