@@ -13,19 +13,19 @@ Features
 --------
 
 - 19.7 dB voltage gain at 2.44 GHz into a mixer input pair, 2.8 dB noise figure at typical
-- pad protection included, costing 0.21 dB of noise figure at typical
+- pad protection included, costing 0.28 dB of noise figure at typical with its drawn resistance
 - input match better than -12 dB from 2.40 to 2.48 GHz at every corner, Rollett K of at least 12
   from 0.1 to 20 GHz
-- input 1 dB compression at -9.9 dBm and two-tone IIP3 at +0.3 dBm at typical
+- input 1 dB compression at -9.8 dBm and two-tone IIP3 at +0.1 dBm at typical
 - a low-gain mode 13 dB down with its input 1 dB compression at -1.6 dBm, and a low-power mode at
   half the current, 4.8 mW at the worst of 20 mismatch samples
-- recovers within 120 ns from a +10 dBm burst at the pad
+- RF input rated at +1 dBm, with M1's peaks held under 1.95 V at every corner
 - 8.5 mW from a 1.8 V supply, under 12 uA when disabled
 - drawn core of 494 um by 124 um; the coils and the MIM and resistor passives are placed
   outside it
 
 The figures of this datasheet come from ``signoff run signoff/lna.toml`` and ``signoff run
-signoff/core.toml`` in CI at commit 0c8206b, the circuits, benches and model of this datasheet. The
+signoff/core.toml`` in CI at commit 54f04ed, the circuits, benches and model of this datasheet. The
 features above are the extracted figures at tt from the table below.
 
 Pins
@@ -39,8 +39,14 @@ Pins
      - Direction
      - Description
    * - ``rfin``
-     - in
-     - RF input pad, driven from 50 ohm, DC at ground through Lsh
+     - no DC source; RF input at most +1 dBm from 50 ohm
+     - the pad is held at ``vss`` through Lsh. The kit's documentation states no oxide limit for
+       nfet_01v8, only the range over which its models are valid (SkyWater SKY130 PDK, Device
+       Details, 1.8V NMOS FET, "Operating Voltages where SPICE models are valid"), 0 to 1.95 V,
+       which is used as a conservative limit for M1's gate-source and gate-drain and for the
+       low-gain shunt switch's drain-gate. At +2 dBm M1's gate-source peak reached 1.976 V at
+       slow_cold. Rows ``overdrive_m1_gate_source``, ``overdrive_m1_gate_drain`` and
+       ``overdrive_shunt_drain_gate`` hold the three peaks at +1 dBm at every corner (table below)
    * - ``rfout``
      - out
      - LC tank output to the mixer input pair, DC at ``vdd``
@@ -323,49 +329,31 @@ the pad) carry estimated wire loads of 10 to 20 fF, since the coils and passives
 Protection
 ----------
 
-The pad clamp is a diode-triggered SCR with its trigger string of three junctions of 960 um2
-each, an 11 V N+ junction from ``vss`` to the pad beside the shunt coil, and a reverse diode of
-2000 um2 from ``vss`` to ``vdd`` in the supply clamp. The discharge rows are reported only
-(``hbm`` bench in the same run, extracted). The bench discharges 100 pF at 2 kV through 1.5 kohm
-into the unpowered IP in four modes, at a 2 ns and a 10 ns rise, with the SCR's regenerative path
-added as a bench model whose emitters carry the kit junctions' saturation currents. Peak pad and
-gate voltages at the worst corner of each, pad / gate, with the gate against ``vss``:
+The pad clamp is a diode-triggered SCR with a trigger string of three stages of 960 um2, each
+drawn as three fingers, an 11 V N+ junction from ``vss`` to the pad beside the shunt coil, a
+7.4 kohm bleed from the SCR's well to ``vss``, and a reverse diode of 2000 um2 from ``vss`` to
+``vdd`` in the supply clamp. The supply clamp's trigger RC of 0.96 us at tt holds it on for the
+whole of a 2 kV discharge. The extraction holds capacitance only, so the resistance of every
+drawn path of ``esd_scr`` and ``rail_clamp`` is measured from Magic's resistance extraction and
+placed in series with each of their devices in the netlist that every row simulates. The design
+notes give those resistances.
 
-.. list-table::
-   :header-rows: 1
+The discharge rows are reported only (``hbm`` bench, extracted, with the drawn resistance). The
+bench discharges 100 pF at 2 kV through 1.5 kohm into the unpowered IP in four modes, at a 2 ns
+and a 10 ns rise, for 600 ns, and the source's peak current must fall within the 1.20 to 1.47 A
+of JS-001 at 2 kV. The SCR's regenerative path is a bench model whose PNP emitter is the anode's
+only DC path. The gate is given against ``vss``, the rail is ``vdd`` against ``vss``:
 
-   * - Mode
-     - 2 ns rise
-     - 10 ns rise
-   * - PS, pad positive against ``vss``
-     - 4.83 / 4.88 V (slow_cold)
-     - 2.44 / 2.27 V (slow_hot)
-   * - NS, pad negative against ``vss``
-     - 6.13 / 5.22 V (slow_cold)
-     - 1.68 V (fast_cold) / 1.53 V (slow_cold)
-   * - PD, pad positive against ``vdd``
-     - 6.08 / 4.84 V (slow_cold)
-     - 3.21 / 2.26 V (slow_hot)
-   * - ND, pad negative against ``vdd``
-     - 7.89 / 5.16 V (slow_hot)
-     - 4.38 / 1.53 V (slow_hot)
+.. include:: datasheet_protection.rst
 
-At a 10 ns rise every mode stays under 5 V at every corner. At a 2 ns rise, which the standard
-allows, PS stays under 5 V, while NS and ND take the shunt coil's L dI/dt beside a pad junction
-that the pad capacitance limits to 49 um2, and PD adds the reverse diode's drop to the SCR's. The
-table above gives each mode's larger peak. The 10 ns column comes from the same bench at
-359c60f, before the modes, with the same clamp, and was not repeated on the circuits of the modes;
-``doc/design_notes.rst`` gives every corner.
+No charged-device voltage class is claimed. The field-induced test's waveform for the small
+verification module (ANSI/ESDA/JEDEC JS-002) was not available, so the pad is rated instead by
+the largest 50 ohm line pulse, into the unpowered IP from ``rfin`` to ``vss``, at which the
+pad's peak and M1's gate-source peak both stay within 5 V. The pulse rises in 100 ps (10 to
+90 %), is 1 ns wide at half amplitude, and its level is the current that the line drives into a
+short. The table above gives it for each polarity (``cdm`` bench, extracted).
 
-The charged-device figures are not given: the ``cdm`` bench is built, but the standard's waveform
-table for the small verification module was not available to fit its RLC, so the bench stops
-before it simulates and its rows print as not measured.
-
-A strong RF signal does not fire the clamp. With a +10 dBm burst of 200 ns at 2.45 GHz on top of a
--40 dBm carrier (``overdrive`` bench in the same run, extracted), the bench SCR's NPN carries at
-most 0.68 uA (slow_hot), the gain is back within 0.5 dB of its value before the burst within
-115 ns at every corner, and the clamp's well keeps at most 186 mV (slow_hot) a microsecond later.
-The recovery is slower than the 8.2 ns before the modes because the low-gain shunt's open switch
-rectifies the burst and lifts the gate's DC, which returns through Rbias (design notes). M1's
-gate swings from -2.0 to +3.7 V under that burst at tt (extracted, at ab083ef, outside CI), which
-is why the RF input is rated at +2 dBm above.
+A strong RF signal does not fire the clamp. With a burst of 200 ns at the rated +1 dBm at
+2.45 GHz on top of a -40 dBm carrier (``overdrive`` bench, extracted), the bench SCR's NPN carries
+under 1 uA at every corner and the gain is back within 0.5 dB of its value before the burst within
+the first 20-cycle window.

@@ -1782,8 +1782,17 @@ line drives into a short. It sweeps 14 levels from 20 mA to 8 A, evenly spaced i
 polarity, and bisects six times between the last level that passes and the first that fails. A
 level passes when the pad's peak against ``vss`` and M1's gate-source peak both stay within 5 V.
 
-At every corner and in both polarities M1's gate crosses 5 V first, near 0.2 to 0.3 A, while the
-pad is still near 4 to 4.5 V. At a 100 ps edge the coils are open, the pad's junctions take the whole
-current, and the gate rings through Lg, Cblk and Ct above the pad. The rating is therefore set at
-the gate, about eight times under the 2 A target, and the pad path's resistance matters only above
-it. A secondary clamp at M1's gate, or damping of the gate's ring, would be the next step.
+In the CI run at 54f04ed (extracted, with the drawn resistance) the rating is 0.20 to 0.22 A in
+both polarities at every corner. In the negative polarity M1's gate reaches 5 V first, with the pad
+near 4.5 V. In the positive polarity the pad and the gate reach 5 V at nearly the same current (at
+tt 5.00 V on the pad and 4.97 V on the gate at 0.220 A). At a 100 ps edge the coils are open, the
+pad's junctions take the whole current, and the gate rings through Lg, Cblk and Ct above the pad.
+The rating is about ten times under the 2 A target. A pulse 5 ns wide at tt gave 0.214 A positive
+and 0.211 A negative against 0.220 and 0.211 A at 1 ns (``signoff sim`` of ``cdm`` with
+``--at width=5e-9``, extracted), so the edge sets the rating, not the pulse's energy. A secondary
+clamp at M1's gate and a lower-resistance pad path would be the next steps, each against the pad
+row and the noise budget.
+
+The sweep first ran every level of the grid up to 8 A, and at fast_cold the 8 A positive pulse
+stopped ngspice with a time step too small, so the bench failed although the crossing lay near
+0.2 A. The sweep now climbs the grid for each polarity only until its first failing level.
