@@ -11,8 +11,8 @@ from scipy.sparse import coo_matrix
 from scipy.sparse.csgraph import connected_components
 from scipy.sparse.linalg import splu
 
-SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?$", re.IGNORECASE)
+from lna.fingers import number
+
 MODEL = re.compile(r"^sky130_\w+$")
 TRANSISTOR = re.compile(r"^sky130_fd_pr__[np]fet_\w+$")
 
@@ -23,14 +23,6 @@ SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 
 class ResistanceError(ValueError):
     pass
-
-
-def number(text):
-    match = NUMBER.match(text)
-    if not match:
-        raise ValueError(text)
-    scale = SUFFIX[match.group(2).lower()] if match.group(2) else 1.0
-    return float(match.group(1)) * scale
 
 
 def net_of(node):
