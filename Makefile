@@ -37,19 +37,13 @@ extract: gds resistance
 		--schematic cells/lna_die.spice \
 		--series build/resistance/esd_scr.json:xesd --series build/resistance/rail_clamp.json:xclamp
 
-# wiring resistance of the protection cells, from a scratch resistance extraction kept out of signoff/
-# because every configuration there is run by the sign-off
+# wiring resistance of the protection cells, from a resistance extraction whose configuration is
+# kept out of signoff/, because every configuration there is run by the sign-off
 RESISTANCE_CELLS := esd_scr rail_clamp
-comma := ,
-space := $(subst x, ,x)
 
 resistance: venv gds
 	@mkdir -p build/resistance
-	@printf '%s\n' 'kind = "analog"' 'kit = "sky130"' '[[corner]]' 'name = "tt"' 'process = "tt"' 'vdd = 1.8' 'temp = 27' \
-		'[library]' 'cells = [$(subst $(space),$(comma) ,$(patsubst %,"%",$(RESISTANCE_CELLS)))]' 'layout = "build/gds/{cell}.gds"' \
-		'schematic = "cells/{cell}.spice"' \
-		$(foreach cell,$(RESISTANCE_CELLS),'[[cell]]' 'name = "$(cell)"' 'parasitics = "rc"') > build/resistance/rc.toml
-	@signoff extract build/resistance/rc.toml $(RESISTANCE_CELLS) --to build/resistance > build/resistance/extract.log 2>&1 \
+	@signoff extract layout/resistance.toml $(RESISTANCE_CELLS) --to build/resistance > build/resistance/extract.log 2>&1 \
 		|| { cat build/resistance/extract.log; exit 1; }
 	@for cell in $(RESISTANCE_CELLS); do \
 		$(PYTHON) -m lna.resistance build/resistance/$$cell.spice --out build/resistance/$$cell.json \

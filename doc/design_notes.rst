@@ -1590,8 +1590,8 @@ Drawn resistance of the protection
 
 The rows simulate a capacitance-only extraction, so the resistance of the drawn discharge paths
 was in no bench, and LVS passes a tap or a ring on bare diffusion or li whatever its resistance.
-``make resistance`` now runs Magic's resistance extraction of ``esd_scr`` and ``rail_clamp`` on a
-scratch configuration under ``build/resistance/``, and ``lna/resistance.py`` reduces each net's
+``make resistance`` now runs Magic's resistance extraction of ``esd_scr`` and ``rail_clamp`` from
+``layout/resistance.toml`` into ``build/resistance/``, and ``lna/resistance.py`` reduces each net's
 resistor network, by a Laplacian solve, to the resistance from every device terminal to the port
 that it serves. A group of identical devices in parallel is reduced with its terminals joined.
 On an inner net (the trigger string's ``t1`` and ``t2``) each terminal takes half of the

@@ -24,20 +24,26 @@ def number(text):
     return float(match.group(1)) * scale
 
 
+def read_parameters(words, line):
+    """The key=value words of a device line as numbers."""
+    parameters = {}
+    for word in words:
+        key, equals, value = word.partition("=")
+        if not equals:
+            raise FingerError(f"a device parameter without a value: {line.strip()}")
+        try:
+            parameters[key.lower()] = number(value)
+        except ValueError as error:
+            raise FingerError(f"a device parameter that is not a number: {line.strip()}") from error
+    return parameters
+
+
 def parse_instance(line):
     """Name, terminals, model and parameters of a transistor instance line, or None for any other line."""
     words = line.split()
     if len(words) < 6 or not words[0].lower().startswith("x") or not TRANSISTOR.match(words[5]):
         return None
-    parameters = {}
-    for word in words[6:]:
-        key, equals, value = word.partition("=")
-        if not equals:
-            raise FingerError(f"a transistor parameter without a value: {line.strip()}")
-        try:
-            parameters[key.lower()] = number(value)
-        except ValueError as error:
-            raise FingerError(f"a transistor parameter that is not a number: {line.strip()}") from error
+    parameters = read_parameters(words[6:], line)
     for key in ("w", "l"):
         if key not in parameters:
             raise FingerError(f"a transistor without {key}: {line.strip()}")

@@ -4,7 +4,7 @@ import json
 import re
 import sys
 
-from lna.fingers import FingerError, number
+from lna.fingers import FingerError, read_parameters
 
 TRANSISTOR = re.compile(r"sky130_fd_pr__[np]fet_\w+$")
 DEVICE = re.compile(r"sky130_fd_pr__\w+$")
@@ -60,15 +60,10 @@ def parse_device(line):
         return None
     for index, word in enumerate(words[1:], start=1):
         if DEVICE.match(word):
-            parameters = {}
-            for item in words[index + 1:]:
-                key, equals, value = item.partition("=")
-                if not equals:
-                    raise SeriesError(f"a device parameter without a value: {line.strip()}")
-                try:
-                    parameters[key.lower()] = number(value)
-                except ValueError as error:
-                    raise SeriesError(f"a device parameter that is not a number: {line.strip()}") from error
+            try:
+                parameters = read_parameters(words[index + 1:], line)
+            except FingerError as error:
+                raise SeriesError(str(error)) from error
             return words[0], words[1:index], word, parameters
     return None
 
@@ -93,20 +88,15 @@ def transistor_ohms(groups, nets):
     Fingers drawn the other way round form groups of their own, so each side is matched by net and the
     groups' resistances on one net are taken in parallel.
     """
-    drain, gate, source, bulk = nets
     result = []
     for position, net in enumerate(nets):
         conductance = 0.0
         for group, die_nets in groups:
-            if position in (0, 2):
-                sides = [index for index in (0, 2) if die_nets[index] == net]
-                if drain == source:
-                    sides = [position]
-            else:
-                sides = [position]
-            for side in sides[:1]:
-                ohms = group["group_ohms"][side]
-                conductance += 1.0 / ohms if ohms > 0 else float("inf")
+            side = position
+            if position in (0, 2) and nets[0] != nets[2] and die_nets[position] != net:
+                side = 2 - position
+            ohms = group["group_ohms"][side]
+            conductance += 1.0 / ohms if ohms > 0 else float("inf")
         result.append(0.0 if conductance == float("inf") else 1.0 / conductance)
     return result
 
@@ -126,6 +116,8 @@ def insert(netlist_text, measurements):
             devices.append((index, device))
 
     # match each measured group to the netlist's devices
+    by_index = dict(devices)
+    present = {net for _, (_, nodes, _, _) in devices for net in nodes}
     plan = {}
     skipped = []
     transistors = {}
@@ -133,7 +125,6 @@ def insert(netlist_text, measurements):
         for group in groups:
             nets = [die_net(net) for net in group["nets"]]
             model = group["model"]
-            present = {net for _, (_, nodes, _, _) in devices for net in nodes}
             if any(net not in present for net in nets):
                 if JUNCTION.match(model):
                     raise SeriesError(f"{block}: a {model} group on {group['nets']} has no nets in the die")
@@ -161,15 +152,13 @@ def insert(netlist_text, measurements):
                  if device_model == model and nodes[1] == gate and nodes[3] == bulk
                  and frozenset((nodes[0], nodes[2])) == sides
                  and same_size(model, groups[0][0]["params"], parameters)]
-        if len(found) != 1 or devices_nf(devices, found[0]) != fingers:
+        if len(found) != 1 or round(by_index[found[0]][3].get("nf", 1)) != fingers:
             raise SeriesError(f"{len(found)} merged {model} instances on gate {gate} match {fingers} measured fingers")
-        nodes = next(device for index, device in devices if index == found[0])[1]
-        plan[found[0]] = transistor_ohms(groups, nodes)
+        plan[found[0]] = transistor_ohms(groups, by_index[found[0]][1])
 
     # rewrite the matched lines with a resistor at each terminal
     out = []
     added = 0
-    by_index = dict(devices)
     for index, line in enumerate(lines):
         if index not in plan:
             out.append(line)
@@ -189,13 +178,6 @@ def insert(netlist_text, measurements):
         out.extend(resistors)
         added += len(resistors)
     return "\n".join(out) + "\n", len(plan), added, skipped
-
-
-def devices_nf(devices, wanted):
-    for index, (_, _, _, parameters) in devices:
-        if index == wanted:
-            return int(round(parameters.get("nf", 1)))
-    raise SeriesError("no device on that line")
 
 
 def main_step(netlist_text, specs, schematic_text):

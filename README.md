@@ -81,7 +81,7 @@ Magic extracts the core, and netgen matches it to `cells/lna_die.spice`. `make e
 merges each transistor's parallel fingers into one instance with `nf` (`lna/fingers.py`),
 which keeps every extracted capacitor and lets the long transients finish in time. The extraction
 holds capacitance only, so `make extract` also runs `make resistance`, Magic's resistance
-extraction of `esd_scr` and `rail_clamp` on a scratch configuration, reduces each block's
+extraction of `esd_scr` and `rail_clamp` from `layout/resistance.toml`, reduces each block's
 network to the resistance from every device terminal to the port it serves (`lna/resistance.py`,
 a Laplacian solve), and writes those resistances into the merged netlist as plain resistors in
 series with each device of the two blocks (`lna/series.py`). Every row of `signoff/lna.toml`
