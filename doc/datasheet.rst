@@ -45,7 +45,8 @@ Pins
        Details, 1.8V NMOS FET, "Operating Voltages where SPICE models are valid"), 0 to 1.95 V,
        which is used as a conservative limit for M1's gate-source and gate-drain and for the
        low-gain shunt switch's drain-gate. At +2 dBm M1's gate-source peak reached 1.976 V at
-       slow_cold. Rows ``overdrive_m1_gate_source``, ``overdrive_m1_gate_drain`` and
+       slow_cold (``overdrive`` at 0 to +3 dBm at every corner, capacitance-only extraction, outside
+       CI). Rows ``overdrive_m1_gate_source``, ``overdrive_m1_gate_drain`` and
        ``overdrive_shunt_drain_gate`` hold the three peaks at +1 dBm at every corner (table below)
    * - ``rfout``
      - out

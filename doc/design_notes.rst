@@ -1559,13 +1559,15 @@ Both changes raised the positive peaks, on the capacitance-only extraction with 
 
 With the anode's saturation currents zeroed and ``rsub`` left at 300 ohm, PS and PD at tt and the
 2 ns rise read 4.72 and 5.85 V, so about a third of the rise comes from the anode and the rest from
-``rsub``. With a +1 dBm burst at tt, ``overdrive``'s NPN carried 2.2e-7 mA instead of 3.5e-6 mA.
+``rsub``. With the +10 dBm burst that ``overdrive`` then ran, its NPN carried 2.2e-7 mA at tt
+instead of 3.5e-6 mA (``signoff sim`` of ``overdrive`` at tt, capacitance-only extraction).
 
 Discharge window and the clamp's hold
 -------------------------------------
 
 The discharge runs ended at 150 ns, one time constant of the 100 pF and 1.5 kohm source, with
-0.49 A still flowing. Run to 600 ns, ND's pad jumped to -11.6 V at about 467 ns at tt, with the
+0.49 A still flowing. Run to 600 ns with the old clamp (``signoff sim`` of ``hbm`` at tt,
+capacitance-only extraction), ND's pad jumped to -11.6 V at about 467 ns at tt, with the
 rail at 11.6 V and M1's gate-drain at 8.1 V, and stayed there: the rail clamp's 0.385 us trigger RC
 let the clamp's gate go with about 59 mA still flowing, and the rails rose to the reverse diode's
 breakdown. The RC had been held short so that the whole-circuit bench's supply ramp of six time
@@ -1579,6 +1581,8 @@ reverse diode with their bottom plates on the ``vss`` rail, give 6.33 pF and 0.9
 Runs to 2 us at tt and fast_cold gave the same peaks as runs to 600 ns. The whole-circuit bench
 ramps the supply over 8 us, 8.3 time constants at tt and 6.3 at slow_hot, and took 69 s at tt; its
 gain and wake-up time moved by under 0.01 dB and 2 ns. Standby at fast_cold stayed at 11.35 uA.
+These runs are ``signoff sim`` of ``hbm``, ``function`` and ``standby`` on the capacitance-only
+extraction, before the drawn resistance.
 
 ``hbm`` now runs to 600 ns with steps of at most 50 ps, saves only the nodes that it measures, and
 prints the rail (``vdd`` against ``vss``) and M1's gate-drain peak of every mode, in about 30 s a
@@ -1680,7 +1684,7 @@ Well operating point
 
 With the drawn resistors in the netlist, the unpowered ``esd_ac`` bench read 722 fF at tt and
 700 fF at slow_hot instead of 513 fF and 596 fF, and the noise figure at slow_hot rose from 3.87 to
-3.97 dB. The operating point had put ``nw`` at -0.564 V with every other node at 0 V. The well
+3.97 dB (``signoff sim`` of ``esd_ac`` and ``noise``, extracted). The operating point had put ``nw`` at -0.564 V with every other node at 0 V. The well
 reaches the rest of the circuit through junctions only, and the kit writes their series resistance
 in picohms, so its DC solution is ill-conditioned, and the added series nodes moved ngspice to a
 false solution. A ``.nodeset`` of 0 V, or 10 kohm to ``vss`` added by hand, restored 513.6 fF;
