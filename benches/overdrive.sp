@@ -10,7 +10,7 @@ lna overdrive and recovery
 * probe and burst
 * The probe starts at 170 ns, after the gate bias has settled through Rbias (about 165 ns). The burst starts
 * 80 ns later at a zero crossing and lasts exactly 490 cycles of 2.45 GHz, so it ends at one too. -40 dBm
-* available from 50 ohm is 6.325 mV peak open-circuit. The burst runs at the absolute-maximum RF input, +1 dBm.
+* available from 50 ohm is 6.325 mV peak open-circuit. The burst runs at +1 dBm, in the default mode.
 .param f0=2.44e9 fburst=2.45e9 t0=170n tburst=250n lburst=200n tstop=2.5u
 .param pprobe=-40 pburst=1
 .param burst_dbm={pburst}
@@ -19,7 +19,7 @@ lna overdrive and recovery
 .csparam tburst={tburst} lburst={lburst} tstop={tstop}
 
 * bench model of the SCR on nw
-* scr=0 leaves the model isolated behind 1 Tohm at each terminal, for the rating run without it
+* scr=0 leaves the model isolated behind 1 Tohm at each terminal, for a run without it
 .param scr=1
 .param scr_on={scr}
 .param rregen={scr_on > 0.5 ? 1m : 1e12}

@@ -19,7 +19,8 @@ Features
 - input 1 dB compression at -9.8 dBm and two-tone IIP3 at +0.1 dBm at typical
 - a low-gain mode 13 dB down with its input 1 dB compression at -1.6 dBm, and a low-power mode at
   half the current, 4.8 mW at the worst of 20 mismatch samples
-- RF input rated at +1 dBm, with M1's peaks held under 1.95 V at every corner
+- No RF input level is rated. At +1 dBm M1's peaks stay under 1.95 V at every corner, but the
+  cascode M2's drain-source peak exceeds it.
 - 8.5 mW from a 1.8 V supply, under 12 uA when disabled
 - drawn core of 494 um by 124 um; the coils and the MIM and resistor passives are placed
   outside it
@@ -39,7 +40,7 @@ Pins
      - Direction
      - Description
    * - ``rfin``
-     - no DC source; RF input at most +1 dBm from 50 ohm
+     - no DC source; no RF input level is rated
      - the pad is held at ``vss`` through Lsh. The kit's documentation states no oxide limit for
        nfet_01v8, only the range over which its models are valid (SkyWater SKY130 PDK, Device
        Details, 1.8V NMOS FET, "Operating Voltages where SPICE models are valid"), 0 to 1.95 V,
@@ -47,7 +48,11 @@ Pins
        low-gain shunt switch's drain-gate. At +2 dBm M1's gate-source peak reached 1.976 V at
        slow_cold (``overdrive`` at 0 to +3 dBm at every corner, capacitance-only extraction, outside
        CI). Rows ``overdrive_m1_gate_source``, ``overdrive_m1_gate_drain`` and
-       ``overdrive_shunt_drain_gate`` hold the three peaks at +1 dBm at every corner (table below)
+       ``overdrive_shunt_drain_gate`` run in the default mode (``lowgain`` and ``lowpower`` low) and
+       hold those three peaks under 1.95 V at +1 dBm at every corner (table below). At +1 dBm the
+       cascode M2's drain-source peak exceeds 1.95 V at every corner, and its gate-drain peak exceeds
+       it at tt and fast_cold; no row holds M2. In low gain at 1.98 V the closed shunt switch, its
+       gate at ``vdd`` and its drain near ``vss``, has its drain-gate past 1.95 V with no RF input
    * - ``rfout``
      - out
      - LC tank output to the mixer input pair, DC at ``vdd``
@@ -171,14 +176,13 @@ range's own limits.
      - ``vss`` - 0.3 V to ``vdd`` + 0.3 V
      - the junctions of the enable switch and the reference pair
    * - ``rfin``
-     - no DC source; RF input at most +2 dBm from 50 ohm
-     - the pad is held at ``vss`` through Lsh. At +2 dBm M1's gate-source peak is 1.91 V, against
-       1.95 V, the upper end of the range over which the kit's documentation (SkyWater SKY130 PDK,
-       Device Details, 1.8V NMOS FET, "Operating Voltages where SPICE models are valid") gives
-       nfet_01v8 its models, and the low-gain shunt's open switch sees at most 1.61 V. Run:
-       ``overdrive`` at tt with the burst at +2 dBm (extracted, outside CI, at ab083ef).
-       Before the modes the peak was 1.85 V at +2 dBm and 2.01 V at +3 dBm, with and without the
-       SCR's bench model on ``nw`` the same within 3 mV
+     - no DC source; no RF rating
+     - at +2 dBm M1's gate-source peak exceeds 1.95 V at slow_cold, and at +1 dBm M2's drain-source
+       peak exceeds it at every corner (pin table, ``rfin``). At +2 dBm M1's gate-source peak is
+       1.91 V at tt, where the low-gain shunt's open switch sees at most 1.61 V (``overdrive`` at tt
+       with the burst at +2 dBm, extracted, outside CI, at ab083ef). Before the modes the tt peak was
+       1.85 V at +2 dBm and 2.01 V at +3 dBm, with and without the SCR's bench model on ``nw`` the
+       same within 3 mV. The pad is held at ``vss`` through Lsh
    * - ``rfout``
      - no DC source
      - the tank holds it at ``vdd`` through Ld
@@ -354,7 +358,7 @@ pad's peak and M1's gate-source peak both stay within 5 V. The pulse rises in 10
 90 %), is 1 ns wide at half amplitude, and its level is the current that the line drives into a
 short. The table above gives it for each polarity (``cdm`` bench, extracted).
 
-A strong RF signal does not fire the clamp. With a burst of 200 ns at the rated +1 dBm at
-2.45 GHz on top of a -40 dBm carrier (``overdrive`` bench, extracted), the bench SCR's NPN carries
-under 1 uA at every corner and the gain is back within 0.5 dB of its value before the burst within
-the first 20-cycle window.
+A strong RF signal does not fire the clamp. With a burst of 200 ns at +1 dBm at 2.45 GHz on top
+of a -40 dBm carrier, in the default mode (``overdrive`` bench, extracted), the bench SCR's NPN
+carries under 1 uA at every corner and the gain is back within 0.5 dB of its value before the
+burst within the first 20-cycle window.

@@ -1038,9 +1038,10 @@ The largest RF input is set by M1's gate, not by the well or the clamp. The kit'
 valid") gives V_GS from 0 to 1.95 V for nfet_01v8. The burst swept at tt gave peak gate-source
 voltages of 1.60, 1.85, 2.01 and 2.18 V at 0, +2, +3 and +4 dBm with the bench SCR on ``nw``, and
 the same within 3 mV without it (runs: ``signoff sim signoff/lna.toml overdrive --corner tt
---samples 0 --at pburst=0,2,3,4`` and the same with ``--at scr=0``, extracted). The rating is
-therefore +2 dBm. The negative gate swing at +2 dBm is -0.46 V, outside the documented range's
-lower end, and is left as the model's validity rather than a stress limit.
+--samples 0 --at pburst=0,2,3,4`` and the same with ``--at scr=0``, extracted). The rating was
+therefore set at +2 dBm; the note "RF input rating" gives why no level is rated now. The negative
+gate swing at +2 dBm is -0.46 V, outside the documented range's lower end, and is left as the
+model's validity rather than a stress limit.
 
 Compression transient under the detuned-tank fault
 --------------------------------------------------
@@ -1430,9 +1431,9 @@ capacitor, and on the burst's negative peaks the switch's drain junction conduct
 -0.96 V). That charges ``gs2`` to +2.2 V, and the current into the gate lifts the gate's DC by
 45 mV, from 0.836 V to 0.881 V, just after the burst. The gate then returns through Rbias, 0.848 V
 at 600 ns and 0.837 V at 1 us, and the gain stays up to 1 dB high meanwhile. During the +10 dBm
-burst ``gs2`` peaks at 4.8 V, beyond the open switch's rating. At +2 dBm, the RF input rating, it
-stays between -0.77 and +1.61 V while M1's gate-source peak is 1.91 V, so the rating holds with
-the shunt in place.
+burst ``gs2`` peaks at 4.8 V, beyond the open switch's rating. At +2 dBm, then taken as the RF
+input rating, it stays between -0.77 and +1.61 V while M1's gate-source peak is 1.91 V, so the shunt
+did not set that rating.
 
 Default-mode budget
 -------------------
@@ -1766,14 +1767,20 @@ through M1's gate-source peak:
      - 1.976 V
      - 2.126 V
 
-So +2 dBm fails at slow_cold, and the rating is +1 dBm. The recovery and SCR rows now run their
-burst at that rating rather than at +10 dBm, and three rows hold the three peaks under 1.95 V at
-every corner. A gate limiter that would have let the rating rise to +10 dBm was not tried, because
-the noise figure at slow_hot already leaves no room in its budget. At +1 dBm the gain is back
-within the first 20-cycle window, so the recovery row now checks little. In low gain the closed
-shunt switch holds its gate at ``vdd`` with its drain near ``vss``, so at 1.98 V its drain-gate
-is past 1.95 V with no RF at all, as every switch with its gate at the top of the supply range is.
-The rows run in the default mode, where the switch is open.
+So +2 dBm fails at slow_cold. The recovery and SCR rows run their burst at +1 dBm rather than
+at +10 dBm, in the default mode, and three rows hold the three peaks under 1.95 V at every corner. A
+gate limiter was not tried, because the noise figure at slow_hot already leaves no room in its
+budget. At +1 dBm the gain is back within the first 20-cycle window, so the recovery row now checks
+little. In low gain the closed shunt switch holds its gate at ``vdd`` with its drain near ``vss``,
+so at 1.98 V its drain-gate is past 1.95 V with no RF at all, as every switch with its gate at the
+top of the supply range is. The rows run in the default mode, where the switch is open.
+
+No RF input level is rated, although +1 dBm was rated at first. At +1 dBm the cascode M2's
+drain-source peak exceeds 1.95 V at every corner, and its gate-drain peak exceeds it at tt and
+fast_cold (a burst at the ``overdrive`` bench's conditions that saved M2's nodes, extracted,
+outside CI). The tank swings ``rfout`` far above ``vdd`` while M2's gate and source stay near their
+bias. The ``overdrive`` bench saves no node of M2, so its rows passed, and no row holds M2. The
+criterion that set +1 dBm on M1 does not hold for the whole stage.
 
 Pulse rating of the pad
 -----------------------

@@ -303,10 +303,11 @@ the modes and are not built yet.
      - A +10 dBm burst swings M1's gate from -2.0 to +3.5 V, and the datasheet gave no largest RF
        input, no recovery time and no check that the clamp stays off on a strong signal.
      - serious
-     - An ``overdrive`` bench with a recovery row and a clamp-current row at every corner, and an
-       absolute-maximum table whose RF input keeps M1's gate-source peak within the kit's
-       documented range for nfet_01v8.
-     - ``overdrive_recovery`` and ``overdrive_scr`` rows; the datasheet's absolute maximum ratings
+     - An ``overdrive`` bench with a recovery row and a clamp-current row at every corner, and rows
+       that hold M1's gate peaks within the kit's documented range for nfet_01v8. No RF input level
+       is rated (finding 45).
+     - ``overdrive_recovery``, ``overdrive_scr``, ``overdrive_m1_gate_source`` and
+       ``overdrive_m1_gate_drain`` rows
    * - 28
      - The layout fault was a diff of ``layout/lna_die.py``, so it would not apply once the layout
        was split one file a block, and a split that wrote only ``lna_die.gds`` would lose the four
@@ -369,7 +370,8 @@ Protection as drawn
 
 Findings 39 to 44 came from reading the landed protection and its benches against the CI run's
 waveforms and logs, from one resistance extraction of ``esd_scr`` on a scratch copy, and from a review
-of the plan for the charged-device rating.
+of the plan for the charged-device rating. Finding 45 came from a burst at the ``overdrive``
+bench's conditions that saved M2's nodes.
 
 .. list-table::
    :header-rows: 1
@@ -430,8 +432,14 @@ of the plan for the charged-device rating.
      - The RF rating read the kit's model range as a damage limit, was measured once at tt with
        40 mV of margin, and the recovery row ran 8 dB above it.
      - serious
-     - The rating rests on the kit's range of valid model voltages (1.95 V), named as such and used
-       as a conservative limit for M1's gate-source and gate-drain and the shunt switch's drain-gate.
-       A sweep at every corner gave +1 dBm. The burst rows run at that rating.
+     - The kit's range of valid model voltages (1.95 V), named as such, is a conservative limit for
+       M1's gate-source and gate-drain and the shunt switch's drain-gate. A sweep at every corner put
+       +2 dBm over it at slow_cold. The burst rows run at +1 dBm in the default mode.
      - ``overdrive_m1_gate_source``, ``overdrive_m1_gate_drain``, ``overdrive_shunt_drain_gate``,
        ``overdrive_recovery`` and ``overdrive_scr`` rows at every corner
+   * - 45
+     - At +1 dBm the cascode M2's drain-source peak exceeds 1.95 V at every corner and no row holds
+       M2, so the RF rating failed its own criterion.
+     - serious
+     - No RF input level is rated.
+     - the datasheet's pin table

@@ -158,7 +158,7 @@ with their curves, a table of modes and a table of the protection's figures.
 | Supply power over 20 mismatch samples | at most 16 mW | | tt | 9.2 mW |
 | Whole circuit from power-up, gain | at least 14 dB | 19.3 dB | slow_hot | 17.7 dB |
 | Noise-figure cost of the protection (stretch) | at most 0.4 dB | 0.28 dB | slow_hot | 0.37 dB |
-| Recovery after a +1 dBm burst (project row) | at most 1 us | 0.008 us | every corner | 0.008 us |
+| Recovery after a +1 dBm burst in the default mode (project row) | at most 1 us | 0.008 us | every corner | 0.008 us |
 | Clamp NPN current in that burst (project row) | at most 1 mA | 4.9e-8 mA | slow_hot | 3.4e-4 mA |
 | M1 gate-source peak in that burst (project row) | at most 1.95 V | 1.76 V | slow_cold | 1.84 V |
 | M1 gate-drain peak in that burst (project row) | at most 1.95 V | 1.68 V | slow_cold | 1.78 V |
@@ -195,6 +195,10 @@ under 5 V while PD reaches 6.0 V at the pad. The pad takes a 50 ohm line pulse o
 a 2 A target. The datasheet gives every corner. `make hbm` runs the discharge bench on its own at
 every corner. Everything that is not met stands in `signoff/pending` with its reason, and `make
 test` prints that list before the sign-off.
+
+No RF input level is rated. The burst rows run at +1 dBm in the default mode, where M1's and the
+low-gain shunt switch's peaks stay under 1.95 V at every corner, but the cascode M2's drain-source
+peak exceeds 1.95 V at every corner and no row holds M2. The datasheet's pin table gives the basis.
 
 ## Documents
 
