@@ -182,7 +182,8 @@ range's own limits.
        1.91 V at tt, where the low-gain shunt's open switch sees at most 1.61 V (``overdrive`` at tt
        with the burst at +2 dBm, extracted, outside CI, at ab083ef). Before the modes the tt peak was
        1.85 V at +2 dBm and 2.01 V at +3 dBm, with and without the SCR's bench model on ``nw`` the
-       same within 3 mV. The pad is held at ``vss`` through Lsh
+       same within 3 mV (``overdrive`` at tt, extracted, outside CI; design notes, "Overdrive and the
+       well"). The pad is held at ``vss`` through Lsh
    * - ``rfout``
      - no DC source
      - the tank holds it at ``vdd`` through Ld

@@ -1768,10 +1768,9 @@ through M1's gate-source peak:
      - 2.126 V
 
 So +2 dBm fails at slow_cold. The recovery and SCR rows run their burst at +1 dBm rather than
-at +10 dBm, in the default mode, and three rows hold the three peaks under 1.95 V at every corner. A
-gate limiter was not tried, because the noise figure at slow_hot already leaves no room in its
-budget. At +1 dBm the gain is back within the first 20-cycle window, so the recovery row now checks
-little. In low gain the closed shunt switch holds its gate at ``vdd`` with its drain near ``vss``,
+at +10 dBm, and three rows hold the three peaks under 1.95 V at every corner. A gate limiter was
+not tried, because the noise figure at slow_hot already leaves no room in its budget. At +1 dBm
+the gain is back within the first 20-cycle window, so the recovery row now checks little. In low gain the closed shunt switch holds its gate at ``vdd`` with its drain near ``vss``,
 so at 1.98 V its drain-gate is past 1.95 V with no RF at all, as every switch with its gate at the
 top of the supply range is. The rows run in the default mode, where the switch is open.
 

@@ -196,9 +196,7 @@ a 2 A target. The datasheet gives every corner. `make hbm` runs the discharge be
 every corner. Everything that is not met stands in `signoff/pending` with its reason, and `make
 test` prints that list before the sign-off.
 
-No RF input level is rated. The burst rows run at +1 dBm in the default mode, where M1's and the
-low-gain shunt switch's peaks stay under 1.95 V at every corner, but the cascode M2's drain-source
-peak exceeds 1.95 V at every corner and no row holds M2. The datasheet's pin table gives the basis.
+No RF input level is rated: the datasheet's pin table, `rfin`, gives why.
 
 ## Documents
 
